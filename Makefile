@@ -1,0 +1,46 @@
+# NAVE-TALLY build and test
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := bias fvf lshift
+CONFIG := signoff/nave_tally.toml
+.DEFAULT_GOAL := all
+
+.PHONY: all build netlists test tests signoff pending headroom clean
+
+include rtl/cosim.mk
+
+# typical tone on transistors
+all: build
+	signoff sim $(CONFIG) tone --corner tt
+
+build: netlists cosim
+
+# leaf schematics
+netlists: $(LEAVES:%=build/xschem/%.spice)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# own tests, then the sign-off run whose last line is the verdict
+test: build tests signoff
+
+tests: build
+	tclsh tests/run.tcl
+	tests/cosim_check.sh
+
+signoff: build
+	@status=0; signoff run $(CONFIG) -j $$(nproc) || status=$$?; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+# follower headroom sweep at the two extreme corners (own run)
+headroom: build
+	signoff sim $(CONFIG) headroom --corner slow_cold,fast_hot
+
+clean:
+	rm -rf build

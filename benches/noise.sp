@@ -1,0 +1,175 @@
+NAVE-TALLY bias and follower noise, fast mode
+
+* Estimate from .noise: ngspice devices are silent in transient. The ring sits at its
+* DC point here, which only sets M2's current.
+.param vin_bottom=0.009 vin_top=0.360
+.param vin_mid={(vin_bottom + vin_top)/2}
+
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+iref vssa ibias 40u
+rref ibias vssa 10meg
+vsig sig vssa dc {vin_mid} ac 1
+rsig sig vin 1k
+ven en vssa {vdd}
+vslow slow vssa 0
+
+xbias vdda vssa ibias slow ib1 ib2 vb bias
+xfvf vdda vssa vin en slow ib1 ib2 vb vring vring fvf
+
+* ring stand-in until spice/ring.spice lands
+xring vssa vring ring_standin
+
+* The odd ring makes the operating point hard to find, so the loop nodes get hints.
+.nodeset v(vring)=1.2 v(xfvf.ib2)=1.4 v(xfvf.ib1)=0.35
+.subckt ring_standin vssa vring
+x0 t0 vssa vssa vring vring t1 sky130_fd_sc_hd__inv_1
+x1 t1 vssa vssa vring vring t2 sky130_fd_sc_hd__inv_1
+x2 t2 vssa vssa vring vring t3 sky130_fd_sc_hd__inv_1
+x3 t3 vssa vssa vring vring t4 sky130_fd_sc_hd__inv_1
+x4 t4 vssa vssa vring vring t5 sky130_fd_sc_hd__inv_1
+x5 t5 vssa vssa vring vring t6 sky130_fd_sc_hd__inv_1
+x6 t6 vssa vssa vring vring t7 sky130_fd_sc_hd__inv_1
+x7 t7 vssa vssa vring vring t8 sky130_fd_sc_hd__inv_1
+x8 t8 vssa vssa vring vring t9 sky130_fd_sc_hd__inv_1
+x9 t9 vssa vssa vring vring t10 sky130_fd_sc_hd__inv_1
+x10 t10 vssa vssa vring vring t0 sky130_fd_sc_hd__inv_1
+c0 t0 vssa 8f
+c1 t1 vssa 8f
+c2 t2 vssa 8f
+c3 t3 vssa 8f
+c4 t4 vssa 8f
+c5 t5 vssa 8f
+c6 t6 vssa 8f
+c7 t7 vssa 8f
+c8 t8 vssa 8f
+c9 t9 vssa 8f
+c10 t10 vssa 8f
+.ends
+
+.control
+set num_threads=1
+noise v(vring) vsig dec 20 10k 6.25meg 1
+setplot noise2
+
+* integrated input-referred noise of each group
+let m12 = 0
+let part = "inoise_total.m.xfvf.xm1a.msky130_fd_pr__pfet_01v8_hvt"
+let m12 = m12 + part^2
+let part = "inoise_total.m.xfvf.xm1b.msky130_fd_pr__pfet_01v8_hvt"
+let m12 = m12 + part^2
+let part = "inoise_total.m.xfvf.xm1c.msky130_fd_pr__pfet_01v8_hvt"
+let m12 = m12 + part^2
+let part = "inoise_total.m.xfvf.xm1d.msky130_fd_pr__pfet_01v8_hvt"
+let m12 = m12 + part^2
+let m22 = 0
+let part = "inoise_total.m.xfvf.xm2.msky130_fd_pr__pfet_01v8_lvt"
+let m22 = m22 + part^2
+let m32 = 0
+let part = "inoise_total.m.xfvf.xm3.msky130_fd_pr__nfet_01v8"
+let m32 = m32 + part^2
+let ib12 = 0
+let part = "inoise_total.m.xbias.xmn1a.msky130_fd_pr__nfet_01v8"
+let ib12 = ib12 + part^2
+let part = "inoise_total.m.xbias.xmn1b.msky130_fd_pr__nfet_01v8"
+let ib12 = ib12 + part^2
+let part = "inoise_total.m.xbias.xmn1c.msky130_fd_pr__nfet_01v8"
+let ib12 = ib12 + part^2
+let part = "inoise_total.m.xbias.xmn1d.msky130_fd_pr__nfet_01v8"
+let ib12 = ib12 + part^2
+let ib22 = 0
+let part = "inoise_total.m.xbias.xmp2a.msky130_fd_pr__pfet_01v8"
+let ib22 = ib22 + part^2
+let part = "inoise_total.m.xbias.xmp2b.msky130_fd_pr__pfet_01v8"
+let ib22 = ib22 + part^2
+let part = "inoise_total.m.xbias.xmp2c.msky130_fd_pr__pfet_01v8"
+let ib22 = ib22 + part^2
+let part = "inoise_total.m.xbias.xmp2d.msky130_fd_pr__pfet_01v8"
+let ib22 = ib22 + part^2
+let reference2 = 0
+let part = "inoise_total.m.xbias.xmn0.msky130_fd_pr__nfet_01v8"
+let reference2 = reference2 + part^2
+let part = "inoise_total.m.xbias.xmn2.msky130_fd_pr__nfet_01v8"
+let reference2 = reference2 + part^2
+let part = "inoise_total.m.xbias.xmp0.msky130_fd_pr__pfet_01v8"
+let reference2 = reference2 + part^2
+let vb2 = 0
+let part = "inoise_total.m.xbias.xmp3.msky130_fd_pr__pfet_01v8"
+let vb2 = vb2 + part^2
+let part = "inoise_total.m.xbias.xmnb.msky130_fd_pr__nfet_01v8"
+let vb2 = vb2 + part^2
+let switches2 = 0
+let part = "inoise_total.m.xbias.xmw1a.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmw1b.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmw1c.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmw1d.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmv2a.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmv2b.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmv2c.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmv2d.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xfvf.xms1a.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xfvf.xms1b.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xfvf.xms1c.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xfvf.xms1d.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xfvf.xmpz.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xfvf.xmpd.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xfvf.xmis.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xfvf.xmisp.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xfvf.xmie.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xfvf.xmiep.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmis.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmisp.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total_r.xfvf.xrz.x0.rbody"
+let rz2 = part^2
+let part = "inoise_total_r.xfvf.xrz.x0.rhead"
+let rz2 = rz2 + part^2
+let vn2 = m12 + m22 + m32 + ib12 + ib22 + reference2 + vb2 + switches2 + rz2
+
+let m1_uvrms = 1e6*sqrt(m12)
+echo "m1_uvrms = $&m1_uvrms"
+let m2_uvrms = 1e6*sqrt(m22)
+echo "m2_uvrms = $&m2_uvrms"
+let m3_uvrms = 1e6*sqrt(m32)
+echo "m3_uvrms = $&m3_uvrms"
+let ib1_uvrms = 1e6*sqrt(ib12)
+echo "ib1_uvrms = $&ib1_uvrms"
+let ib2_uvrms = 1e6*sqrt(ib22)
+echo "ib2_uvrms = $&ib2_uvrms"
+let reference_uvrms = 1e6*sqrt(reference2)
+echo "reference_uvrms = $&reference_uvrms"
+let vb_uvrms = 1e6*sqrt(vb2)
+echo "vb_uvrms = $&vb_uvrms"
+let switches_uvrms = 1e6*sqrt(switches2)
+echo "switches_uvrms = $&switches_uvrms"
+let rz_uvrms = 1e6*sqrt(rz2)
+echo "rz_uvrms = $&rz_uvrms"
+
+* the 1 kohm source belongs to the testbench
+let source_uvrms = 1e6*inoise_total_rsig
+let all_uvrms = 1e6*inoise_total
+let vn_uvrms = 1e6*sqrt(vn2)
+echo "source_uvrms = $&source_uvrms"
+echo "all_uvrms = $&all_uvrms"
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

@@ -1,0 +1,104 @@
+# Typical tone on transistors: DC staircase, fit, then the tone after correction
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach script {readback stats spectrum fit} { source [file join $root scripts $script.tcl] }
+
+set folder [readback::folder]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} { error "tone: $name is not set; run this bench through signoff" }
+}
+
+# Text of a project file with $ROOT filled in and its project includes read
+# in, so that the deck runs from any folder
+proc expand {path} {
+    global root
+    set stream [open $path r]
+    set text [string map [list {$ROOT} $root] [read $stream]]
+    close $stream
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> name] && [string match $root/* $name]} {
+            lappend lines [expand $name]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# One ngspice run of a deck body in a folder of its own. The title, the
+# corner's header and the cells come first, as in every signoff deck.
+proc simulate {name} {
+    global root folder env
+    set place [file join $folder $name]
+    file mkdir $place
+    set stream [open [file join $place $name.sp] w]
+    puts $stream "NAVE-TALLY $name"
+    puts $stream ".include \"$env(SIGNOFF_HEADER)\""
+    puts $stream ".include \"$env(SIGNOFF_NETLIST)\""
+    puts $stream [expand [file join $root benches $name.spice]]
+    puts $stream ".end"
+    close $stream
+
+    cd $place
+    catch {exec ngspice -b $name.sp >& $name.log}
+    cd $folder
+    set stream [open [file join $place $name.log] r]
+    set log [read $stream]
+    close $stream
+    set failure {^\s*(Error|ERROR|Fatal|fatal)\M.*$|simulation\(s\) aborted|Timestep too small|Cannot open|Message: .*(failed to|cannot open|mismatched)}
+    if {[regexp -line $failure $log found]} {
+        error "tone: ngspice failed in $name: $found"
+    }
+    if {![file exists [file join $place plan.txt]]} { error "tone: $name wrote no plan, see [file join $place $name.log]" }
+    return $place
+}
+
+# staircase and fit
+set place [simulate tone_sweep]
+set plan [readback::plan [file join $place plan.txt]]
+set changes [vcd::read [file join $place codes.vcd]]
+set period [dict get $plan period]
+set levels [expr {int([dict get $plan levels])}]
+set sweep [file join $folder sweep.txt]
+set stream [open $sweep w]
+puts $stream "# DC staircase of the tone bench\nmode fast\npoints $levels"
+for {set level 0} {$level < $levels} {incr level} {
+    set first [expr {[dict get $plan tfirst] + $level * [dict get $plan tlevel] + [dict get $plan settle] * $period}]
+    set count [expr {int([dict get $plan average])}]
+    readback::require_valid $changes $first $period $count
+    set vin [expr {[dict get $plan vin_low] + $level * ([dict get $plan vin_high] - [dict get $plan vin_low]) / ($levels - 1)}]
+    puts $stream "[format %.6f $vin] [format %.4f [stats::mean [readback::codes $changes $readback::raw_bits $first $period $count]]]"
+}
+puts $stream end
+close $stream
+set correction [fit::correction [fit::read_sweep $sweep]]
+
+# tone
+file mkdir [file join $folder tone_sine]
+fit::write_correction [file join $folder tone_sine correction.txt] $correction
+set place [simulate tone_sine]
+set plan [readback::plan [file join $place plan.txt]]
+set changes [vcd::read [file join $place codes.vcd]]
+set period [dict get $plan period]
+set count [expr {int([dict get $plan samples])}]
+set first [dict get $plan tfirst]
+set later [expr {$first + [dict get $plan latency] * $period}]
+readback::require_valid $changes $first $period $count
+if {[lsearch -exact [readback::codes $changes dout_valid $later $period $count] 0] >= 0} {
+    error "tone: dout_valid is low in the tone window"
+}
+set raw [readback::codes $changes $readback::raw_bits $first $period $count]
+set dout [readback::codes $changes $readback::dout_bits $later $period $count]
+set rate [expr {1.0 / $period}]
+set band [expr {$rate / 16.0}]
+set before [spectrum::analyse $raw $rate [dict get $plan frequency] $band]
+set after [spectrum::analyse $dout $rate [dict get $plan frequency] $band]
+
+puts "gain_lsb_per_v = [format %.4f [dict get $correction gain]]"
+puts "offset_lsb = [format %.4f [dict get $correction offset]]"
+puts "amplitude_lsb = [format %.4f [dict get $before amplitude]]"
+puts "sndr_raw_db = [format %.3f [dict get $before sndr_db]]"
+puts "sfdr_raw_db = [format %.3f [dict get $before sfdr_db]]"
+puts "sfdr_db = [format %.3f [dict get $after sfdr_db]]"
+puts "sndr_db = [format %.3f [dict get $after sndr_db]]"

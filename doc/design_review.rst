@@ -1,0 +1,105 @@
+Design review findings
+======================
+
+The plan was reviewed before design work started, and a second set of cases came in
+afterwards. Each finding below is a failing case that was worked through the plan, with
+its fix and the test or run that covers it now. "Not yet" names the part that will cover
+it once it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The kit's inverters are slower than first planned, so at slow_cold the span could
+       fall under 32 edges per fast sample with an 8 to 12 fF tap.
+     - serious
+     - inv_2 stages, a fixed tap load under 4 fF, a 60-edge span target at every corner.
+     - ``ring`` testbench (span_edges at every corner) and ``dclevels`` (span_lsb).
+   * - R2
+     - A shifter that fires only on rising taps pairs the edges of neighbouring
+       shifters, so raw moves in 2 LSB steps and loses 6 dB.
+     - serious
+     - Each tap clock is taken from the latch node that tap k+1 pulls down, so the 22
+       counters see 22 phases (see S1). The model will toggle each tap clock at its
+       measured time.
+     - ``ring`` testbench, project row phase_spacing; the model comparison is not yet
+       built.
+   * - R3
+     - A fixed vring window at slow_cold gives an 8:1 tuning ratio and a bow that a
+       degree-4 fit cannot take below the slow-mode row; a low-threshold M1 costs M2
+       its headroom.
+     - serious
+     - M1 is pfet_01v8_hvt like the ring's PMOS, so vring tracks the corner.
+     - ``headroom`` own run at slow_cold and fast_hot; the model's slow-mode tone is
+       not yet built.
+   * - R4
+     - The bias start and the follower's slew and overshoot exceed 8 periods.
+     - serious
+     - The bias runs whenever ibias flows; the follower starts with Z precharged.
+     - ``startup`` testbench (both modes, three inputs, every corner) and
+       ``startup_follower``.
+   * - R5
+     - A symmetric ring started from 0 V leaves its metastable point only through
+       rounding error.
+     - moderate
+     - A kit NMOS holds tap 0 low until run, with identical dummies on the other taps.
+     - ``startup`` and ``ring`` testbenches.
+   * - R6
+     - The one-vector d_cosim wrapper cannot carry the coefficients, and the bridge
+       defaults never read a 1.
+     - serious
+     - 15-bit input and 30-bit output vectors, coefficients from correction.txt, bridge
+       thresholds at 0.45 and 0.55 of vdd, every delay 1 ps.
+     - ``tests/cosim_check.sh`` (200 ns, square waves on the taps, three supplies,
+       both modes).
+   * - R7
+     - One multiply-add per register misses 10 ns at ss_n40C_1v60.
+     - moderate
+     - Two registers per Horner stage, with the multiply split in two halves.
+     - Not yet: the flow's setup slack at the slow Liberty corner.
+   * - R8
+     - Mirror flicker noise reaches the input through gm1 and exceeds 50 uVrms at
+       fast_hot.
+     - moderate
+     - 40 uA reference, mirror gain 3, mirror devices 2 um long.
+     - ``noise`` testbench at every corner, with each device group's share.
+   * - R9
+     - A fixed timing offset on one counter moves its edges, and no transistor run
+       shows it because d_cosim samples every counter at one instant.
+     - moderate
+     - Per-tap offset budget of 0.2 of an edge spacing.
+     - Not yet: the flow's tap-clock latencies and the model runs that apply them.
+   * - R10
+     - CI time had no budget.
+     - serious
+     - A 100 ns slice was timed first and every testbench has a minutes setting.
+     - The whole ``signoff run``, timed in the README.
+   * - R11
+     - A shifter sized at the wrong corner loads each tap with 10 to 17 fF and sinks the
+       slow_cold span.
+     - moderate
+     - The shifter is sized at fast_hot with the lowest vring and at most 4 fF of gate
+       per tap.
+     - Shifter checks at fast_hot and slow_cold, then the ``ring`` testbench at
+       slow_cold.
+   * - R12
+     - The ring's current moves the loop's poles across the input range.
+     - moderate
+     - The loop is measured at the bottom and at full scale + 5 % in each mode, with
+       tones away from the ring's harmonics.
+     - ``loop`` testbench, both modes, every corner.
+   * - S1
+     - With 2 LSB steps, a mid-scale mean near an even code and one step 5 % long puts
+       a sample 2.05 LSB from the mean, so mid-scale passes or fails by where the mean
+       falls.
+     - serious
+     - Tap clock from the latch node that tap k+1 pulls down, so both edges of the tap
+       clock follow different ring edges and the steps are 1 LSB.
+     - Project row phase_spacing in the ``ring`` testbench, and the ``midscale``
+       testbench with mismatch.
