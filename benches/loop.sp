@@ -1,8 +1,7 @@
 NAVE-TALLY follower loop gain, ring running, double injection at force and sense
 
-* input range, fixed at tt for vring = 1.00 to 1.35 V
-.param vin_bottom=0.009 vin_top=0.360
-.param vin_over={vin_bottom + 1.05*(vin_top - vin_bottom)}
+.include inputs.spice
+.param vin_over={vin_low + 1.05*(vin_high - vin_low)}
 
 * Tones are 2.5 MHz multiples, so the 400 ns window holds whole periods of each, and sit
 * four times higher in fast mode. The ring's supply ripple lies at 11 and 22 times its
@@ -10,54 +9,58 @@ NAVE-TALLY follower loop gain, ring running, double injection at force and sense
 .param fbase={2.5meg*(4 - 3*slow)}
 .param vtone=3m itone=3u
 
+* run rises as the logic would, on the second clk edge after en
+.param ten=5n trun={ten + 1.5*period + 300p}
+
 vdda vdda 0 {vdd}
 vscale scale 0 {4 - 3*slow}
 
-* one follower with its bias, bench sources and ring
+* one follower with its bias, bench sources, ring and tap clock loads
 .subckt follower_loop vdda vssa force vring level=0
 iref vssa ibias 40u
 rref ibias vssa 10meg
 vsig sig vssa {level}
 rsig sig vin 1k
-ven enable vssa pwl(0 0 5n 0 5.1n {vdd})
+ven enable vssa pwl(0 0 {ten} 0 {ten + 100p} {vdd})
 ren enable en 50
 vslow mode vssa {slow*vdd}
 rslow mode slow 50
-xbias vdda vssa ibias slow ib1 ib2 vb bias
+vrun start vssa pwl(0 0 {trun} 0 {trun + 100p} {vdd})
+rrun start run 50
+xbias vdda vssa ibias slow ib1 ib2 vb en run bias
 xfvf vdda vssa vin en slow ib1 ib2 vb force vring fvf
-xring vssa vring ring_standin
+xring vdda vssa vring run ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ring
+xload vdda vssa ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 tap_loads
 .ends
 
-* ring stand-in until spice/ring.spice lands
-.subckt ring_standin vssa vring
-x0 t0 vssa vssa vring vring t1 sky130_fd_sc_hd__inv_1
-x1 t1 vssa vssa vring vring t2 sky130_fd_sc_hd__inv_1
-x2 t2 vssa vssa vring vring t3 sky130_fd_sc_hd__inv_1
-x3 t3 vssa vssa vring vring t4 sky130_fd_sc_hd__inv_1
-x4 t4 vssa vssa vring vring t5 sky130_fd_sc_hd__inv_1
-x5 t5 vssa vssa vring vring t6 sky130_fd_sc_hd__inv_1
-x6 t6 vssa vssa vring vring t7 sky130_fd_sc_hd__inv_1
-x7 t7 vssa vssa vring vring t8 sky130_fd_sc_hd__inv_1
-x8 t8 vssa vssa vring vring t9 sky130_fd_sc_hd__inv_1
-x9 t9 vssa vssa vring vring t10 sky130_fd_sc_hd__inv_1
-x10 t10 vssa vssa vring vring t0 sky130_fd_sc_hd__inv_1
-c0 t0 vssa 8f
-c1 t1 vssa 8f
-c2 t2 vssa 8f
-c3 t3 vssa 8f
-c4 t4 vssa 8f
-c5 t5 vssa 8f
-c6 t6 vssa 8f
-c7 t7 vssa 8f
-c8 t8 vssa 8f
-c9 t9 vssa 8f
-c10 t10 vssa 8f
-* a short kick takes the odd ring off its metastable point
-ikick vssa t0 pulse(0 20u 450n 100p 100p 200p)
+* tap clock loads as in the converter
+.subckt tap_loads vdda vssa ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10
+xb0 ck0 vssa vssa vdda vdda t0 sky130_fd_sc_hd__clkbuf_2
+xb1 ck1 vssa vssa vdda vdda t1 sky130_fd_sc_hd__clkbuf_2
+xb2 ck2 vssa vssa vdda vdda t2 sky130_fd_sc_hd__clkbuf_2
+xb3 ck3 vssa vssa vdda vdda t3 sky130_fd_sc_hd__clkbuf_2
+xb4 ck4 vssa vssa vdda vdda t4 sky130_fd_sc_hd__clkbuf_2
+xb5 ck5 vssa vssa vdda vdda t5 sky130_fd_sc_hd__clkbuf_2
+xb6 ck6 vssa vssa vdda vdda t6 sky130_fd_sc_hd__clkbuf_2
+xb7 ck7 vssa vssa vdda vdda t7 sky130_fd_sc_hd__clkbuf_2
+xb8 ck8 vssa vssa vdda vdda t8 sky130_fd_sc_hd__clkbuf_2
+xb9 ck9 vssa vssa vdda vdda t9 sky130_fd_sc_hd__clkbuf_2
+xb10 ck10 vssa vssa vdda vdda t10 sky130_fd_sc_hd__clkbuf_2
+c0 t0 vssa 27f
+c1 t1 vssa 27f
+c2 t2 vssa 27f
+c3 t3 vssa 27f
+c4 t4 vssa 27f
+c5 t5 vssa 27f
+c6 t6 vssa 27f
+c7 t7 vssa 27f
+c8 t8 vssa 27f
+c9 t9 vssa 27f
+c10 t10 vssa 27f
 .ends
 
 * voltage injection, bottom and full scale + 5 %
-xvb vdda 0 fvb svb follower_loop level={vin_bottom}
+xvb vdda 0 fvb svb follower_loop level={vin_low}
 xvt vdda 0 fvt svt follower_loop level={vin_over}
 vvb1 svb vb1 sin(0 {vtone} {1*fbase})
 vvb2 vb1 vb2 sin(0 {vtone} {2*fbase})
@@ -75,7 +78,7 @@ vvt6 vt5 vt6 sin(0 {vtone} {8*fbase})
 vvt7 vt6 fvt sin(0 {vtone} {12*fbase})
 
 * current injection, same two inputs
-xib vdda 0 fib sib follower_loop level={vin_bottom}
+xib vdda 0 fib sib follower_loop level={vin_low}
 xit vdda 0 fit sit follower_loop level={vin_over}
 vfib fib jib 0
 vsib jib sib 0
@@ -98,12 +101,12 @@ iit7 0 jit sin(0 {itone} {12*fbase})
 
 .control
 set num_threads=1
-save v(scale) v(fvb) v(svb) v(fvt) v(svt) i(vfib) i(vsib) i(vfit) i(vsit) v(xvb.xring.t0) v(xvt.xring.t0)
+save v(scale) v(fvb) v(svb) v(fvt) v(svt) i(vfib) i(vsib) i(vfit) i(vsit) v(xvb.ck0) v(xvt.ck0)
 tran 50p 1000n 600n
-meas tran ring_bottom_t1 when v(xvb.xring.t0)=0.5 rise=2
-meas tran ring_bottom_t2 when v(xvb.xring.t0)=0.5 rise=6
-meas tran ring_top_t1 when v(xvt.xring.t0)=0.5 rise=2
-meas tran ring_top_t2 when v(xvt.xring.t0)=0.5 rise=6
+meas tran ring_bottom_t1 when v(xvb.ck0)=0.8 rise=2
+meas tran ring_bottom_t2 when v(xvb.ck0)=0.8 rise=6
+meas tran ring_top_t1 when v(xvt.ck0)=0.8 rise=2
+meas tran ring_top_t2 when v(xvt.ck0)=0.8 rise=6
 let ring_bottom_mhz = 4e-6/(ring_bottom_t2 - ring_bottom_t1)
 let ring_top_mhz = 4e-6/(ring_top_t2 - ring_top_t1)
 echo "ring_bottom_mhz = $&ring_bottom_mhz"

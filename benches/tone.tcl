@@ -92,9 +92,11 @@ set raw [readback::codes $changes $readback::raw_bits $first $period $count]
 set dout [readback::codes $changes $readback::dout_bits $later $period $count]
 set rate [expr {1.0 / $period}]
 set band [expr {$rate / 16.0}]
-set before [spectrum::analyse $raw $rate [dict get $plan frequency] $band]
-set after [spectrum::analyse $dout $rate [dict get $plan frequency] $band]
+set tone [expr {[dict get $plan cycles] * $rate / $count}]
+set before [spectrum::analyse $raw $rate $tone $band]
+set after [spectrum::analyse $dout $rate $tone $band]
 
+puts "tone_mhz = [format %.6f [expr {$tone / 1e6}]]"
 puts "gain_lsb_per_v = [format %.4f [dict get $correction gain]]"
 puts "offset_lsb = [format %.4f [dict get $correction offset]]"
 puts "amplitude_lsb = [format %.4f [dict get $before amplitude]]"

@@ -1,9 +1,9 @@
-// Maps raw onto the fitted line with a degree-4 polynomial, evaluated by Horner's rule in
-// integers with two registers per multiply-add, so dout leaves 10 clk periods after raw.
+// Adds a degree-4 correction to raw, evaluated by Horner's rule in integers with
+// two registers per multiply-add, so dout leaves 10 clk periods after raw.
 // With r = raw in slow mode or 4 raw in fast mode and d = r - mid, a 24-bit accumulator
 // starts at c4 * 32, and c3, c2, c1 and c0 in turn give
 // acc = sat(floor(acc * d / 2^shift) + c * 32), where sat clamps to -2^23 .. 2^23 - 1.
-// Then dout = clamp(16 mid + floor((acc + 8) / 16), 0, 65535), in units of r with 4
+// Then dout = clamp(16 r + floor((acc + 8) / 16), 0, 65535), in units of r with 4
 // fraction bits, because the coefficients carry 3 fraction bits and the accumulator 8.
 
 module nave_tally_correction (
@@ -60,7 +60,7 @@ module nave_tally_correction (
 
   // Output register
   assign rounded   = (25'(accumulator[Steps]) + 25'sd8) >>> 4;
-  assign corrected = $signed({10'd0, mid, 4'd0}) + 26'(rounded);
+  assign corrected = ((26'($signed({2'b00, mid})) + 26'(difference[Steps])) <<< 4) + 26'(rounded);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

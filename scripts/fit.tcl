@@ -83,7 +83,9 @@ proc fit::polynomial {xs ys degree} {
 }
 
 # Correction for one sweep: the raw line's gain and offset (untrimmed), and
-# the quantized inverse that maps raw' = raw (slow) or 4 raw (fast) onto it
+# the quantized polynomial that, added to raw' = raw (slow) or 4 raw (fast),
+# maps it onto the line. Only the bow is left to the coefficients, so they
+# stay far from their 12-bit limit.
 proc fit::correction {sweep} {
     variable degree
     variable coefficient_bits
@@ -110,7 +112,7 @@ proc fit::correction {sweep} {
     set targets {}
     foreach vin $vins raw $scaled {
         lappend us [expr {($raw - $mid) / double(1 << $shift)}]
-        lappend targets [expr {$scale * ($offset + $gain * $vin) - $mid}]
+        lappend targets [expr {$scale * ($offset + $gain * $vin) - $raw}]
     }
     set real [polynomial $us $targets $degree]
 
@@ -126,8 +128,9 @@ proc fit::correction {sweep} {
     return [dict create gain $gain offset $offset mid $mid shift $shift real $real codes $codes scale $scale]
 }
 
-# The correction's fixed-point arithmetic, bit for bit: dout in raw' units
-# with 4 fraction bits. Shifts of negative numbers floor, as in the RTL.
+# The correction's fixed-point arithmetic, bit for bit: dout = raw' plus the
+# polynomial, in raw' units with 4 fraction bits. Shifts of negative numbers
+# floor, as in the RTL.
 proc fit::horner {codes mid shift raw slow} {
     variable accumulator_bits
     variable coefficient_fraction
@@ -141,7 +144,7 @@ proc fit::horner {codes mid shift raw slow} {
         set accumulator [expr {(($accumulator * $difference) >> $shift) + ([lindex $codes $index] << $align)}]
         set accumulator [expr {min(max($accumulator, $bottom), $top)}]
     }
-    set dout [expr {$mid * 16 + (($accumulator + 8) >> 4)}]
+    set dout [expr {$rawp * 16 + (($accumulator + 8) >> 4)}]
     return [expr {min(max($dout, 0), 65535)}]
 }
 

@@ -126,7 +126,7 @@ repeat 13
         let acc = -8388608
       end
     end
-    let expected = 16*mid + floor((acc + 8)/16)
+    let expected = 16*scaled_by*raw_now + floor((acc + 8)/16)
     if expected < 0
       let expected = 0
     end

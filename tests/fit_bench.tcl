@@ -30,6 +30,7 @@ close $stream
 
 # expected coefficients
 # The raw line comes from an SVD solve here, apart from the fit's own sums.
+# The correction is the line less raw' = mid + 2^shift u.
 set matrix {}
 set raws {}
 foreach point $points {
@@ -41,6 +42,7 @@ set expected {}
 foreach power {0 1 2 3 4} q $known {
     set value [expr {4 * $gain * $q}]
     if {$power == 0} { set value [expr {$value + 4 * $offset - $mid}] }
+    if {$power == 1} { set value [expr {$value - (1 << $shift)}] }
     lappend expected $value
 }
 
