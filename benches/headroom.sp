@@ -1,57 +1,56 @@
 NAVE-TALLY follower headroom, bottom to full scale + 5 %
 
-* input range, fixed at tt for vring = 1.00 to 1.35 V
-.param vin_bottom=0.009 vin_top=0.360
-.param vin_step={(vin_top - vin_bottom)/4}
-.param vin_over={vin_bottom + 1.05*(vin_top - vin_bottom)}
 .param slow=0
+.include inputs.spice
+.param vin_step={(vin_high - vin_low)/4}
+.param vin_over={vin_low + 1.05*(vin_high - vin_low)}
 
 * supplies and bench sources
+* run rises 300 ps after the second clk edge after en, as the logic would.
+.param ten=5n trun={ten + 1.5*period + 300p}
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 iref vssa ibias 40u
 rref ibias vssa 10meg
-vsig sig vssa pwl(0 {vin_bottom} 160n {vin_bottom} 161n {vin_bottom + vin_step}
-+ 240n {vin_bottom + vin_step} 241n {vin_bottom + 2*vin_step} 320n {vin_bottom + 2*vin_step}
-+ 321n {vin_bottom + 3*vin_step} 400n {vin_bottom + 3*vin_step} 401n {vin_over} 480n {vin_over})
+vsig sig vssa pwl(0 {vin_low} 160n {vin_low} 161n {vin_low + vin_step}
++ 240n {vin_low + vin_step} 241n {vin_low + 2*vin_step} 320n {vin_low + 2*vin_step}
++ 321n {vin_low + 3*vin_step} 400n {vin_low + 3*vin_step} 401n {vin_over} 480n {vin_over})
 rsig sig vin 1k
-ven enable vssa pwl(0 0 5n 0 5.1n {vdd})
+ven enable vssa pwl(0 0 {ten} 0 {ten + 100p} {vdd})
 ren enable en 50
 vslow mode vssa {slow*vdd}
 rslow mode slow 50
+vrun start vssa pwl(0 0 {trun} 0 {trun + 100p} {vdd})
+rrun start run 50
 
 * design
-xbias vdda vssa ibias slow ib1 ib2 vb bias
+xbias vdda vssa ibias slow ib1 ib2 vb en run bias
 xfvf vdda vssa vin en slow ib1 ib2 vb vring vring fvf
+xring vdda vssa vring run ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ring
 
-* ring stand-in until spice/ring.spice lands
-xring vssa vring ring_standin
-.subckt ring_standin vssa vring
-x0 t0 vssa vssa vring vring t1 sky130_fd_sc_hd__inv_1
-x1 t1 vssa vssa vring vring t2 sky130_fd_sc_hd__inv_1
-x2 t2 vssa vssa vring vring t3 sky130_fd_sc_hd__inv_1
-x3 t3 vssa vssa vring vring t4 sky130_fd_sc_hd__inv_1
-x4 t4 vssa vssa vring vring t5 sky130_fd_sc_hd__inv_1
-x5 t5 vssa vssa vring vring t6 sky130_fd_sc_hd__inv_1
-x6 t6 vssa vssa vring vring t7 sky130_fd_sc_hd__inv_1
-x7 t7 vssa vssa vring vring t8 sky130_fd_sc_hd__inv_1
-x8 t8 vssa vssa vring vring t9 sky130_fd_sc_hd__inv_1
-x9 t9 vssa vssa vring vring t10 sky130_fd_sc_hd__inv_1
-x10 t10 vssa vssa vring vring t0 sky130_fd_sc_hd__inv_1
-c0 t0 vssa 8f
-c1 t1 vssa 8f
-c2 t2 vssa 8f
-c3 t3 vssa 8f
-c4 t4 vssa 8f
-c5 t5 vssa 8f
-c6 t6 vssa 8f
-c7 t7 vssa 8f
-c8 t8 vssa 8f
-c9 t9 vssa 8f
-c10 t10 vssa 8f
-* a short kick takes the odd ring off its metastable point
-ikick vssa t0 pulse(0 20u 60n 100p 100p 200p)
-.ends
+* tap clock loads as in the converter
+xb0 ck0 vssa vssa vdda vdda t0 sky130_fd_sc_hd__clkbuf_2
+xb1 ck1 vssa vssa vdda vdda t1 sky130_fd_sc_hd__clkbuf_2
+xb2 ck2 vssa vssa vdda vdda t2 sky130_fd_sc_hd__clkbuf_2
+xb3 ck3 vssa vssa vdda vdda t3 sky130_fd_sc_hd__clkbuf_2
+xb4 ck4 vssa vssa vdda vdda t4 sky130_fd_sc_hd__clkbuf_2
+xb5 ck5 vssa vssa vdda vdda t5 sky130_fd_sc_hd__clkbuf_2
+xb6 ck6 vssa vssa vdda vdda t6 sky130_fd_sc_hd__clkbuf_2
+xb7 ck7 vssa vssa vdda vdda t7 sky130_fd_sc_hd__clkbuf_2
+xb8 ck8 vssa vssa vdda vdda t8 sky130_fd_sc_hd__clkbuf_2
+xb9 ck9 vssa vssa vdda vdda t9 sky130_fd_sc_hd__clkbuf_2
+xb10 ck10 vssa vssa vdda vdda t10 sky130_fd_sc_hd__clkbuf_2
+c0 t0 vssa 27f
+c1 t1 vssa 27f
+c2 t2 vssa 27f
+c3 t3 vssa 27f
+c4 t4 vssa 27f
+c5 t5 vssa 27f
+c6 t6 vssa 27f
+c7 t7 vssa 27f
+c8 t8 vssa 27f
+c9 t9 vssa 27f
+c10 t10 vssa 27f
 
 .control
 set num_threads=1

@@ -1,9 +1,8 @@
 NAVE-TALLY bias and follower noise, fast mode
 
-* Estimate from .noise: ngspice devices are silent in transient. The ring sits at its
-* DC point here, which only sets M2's current.
-.param vin_bottom=0.009 vin_top=0.360
-.param vin_mid={(vin_bottom + vin_top)/2}
+* Estimate from .noise: ngspice devices are silent in transient.
+.param slow=0
+.include inputs.spice
 
 vdda vdda 0 {vdd}
 vssa vssa 0 0
@@ -13,39 +12,40 @@ vsig sig vssa dc {vin_mid} ac 1
 rsig sig vin 1k
 ven en vssa {vdd}
 vslow slow vssa 0
+vrun run vssa {vdd}
+vhold hold vssa 0
 
-xbias vdda vssa ibias slow ib1 ib2 vb bias
+xbias vdda vssa ibias slow ib1 ib2 vb en run bias
 xfvf vdda vssa vin en slow ib1 ib2 vb vring vring fvf
 
-* ring stand-in until spice/ring.spice lands
-xring vssa vring ring_standin
+* The ring is held (tap 0 low) so that the operating point is its static one. Released,
+* an odd ring has only its metastable point at DC, with every inverter conducting.
+xring vdda vssa vring hold ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ring
+xb0 ck0 vssa vssa vdda vdda t0 sky130_fd_sc_hd__clkbuf_2
+xb1 ck1 vssa vssa vdda vdda t1 sky130_fd_sc_hd__clkbuf_2
+xb2 ck2 vssa vssa vdda vdda t2 sky130_fd_sc_hd__clkbuf_2
+xb3 ck3 vssa vssa vdda vdda t3 sky130_fd_sc_hd__clkbuf_2
+xb4 ck4 vssa vssa vdda vdda t4 sky130_fd_sc_hd__clkbuf_2
+xb5 ck5 vssa vssa vdda vdda t5 sky130_fd_sc_hd__clkbuf_2
+xb6 ck6 vssa vssa vdda vdda t6 sky130_fd_sc_hd__clkbuf_2
+xb7 ck7 vssa vssa vdda vdda t7 sky130_fd_sc_hd__clkbuf_2
+xb8 ck8 vssa vssa vdda vdda t8 sky130_fd_sc_hd__clkbuf_2
+xb9 ck9 vssa vssa vdda vdda t9 sky130_fd_sc_hd__clkbuf_2
+xb10 ck10 vssa vssa vdda vdda t10 sky130_fd_sc_hd__clkbuf_2
+c0 t0 vssa 27f
+c1 t1 vssa 27f
+c2 t2 vssa 27f
+c3 t3 vssa 27f
+c4 t4 vssa 27f
+c5 t5 vssa 27f
+c6 t6 vssa 27f
+c7 t7 vssa 27f
+c8 t8 vssa 27f
+c9 t9 vssa 27f
+c10 t10 vssa 27f
 
-* The odd ring makes the operating point hard to find, so the loop nodes get hints.
-.nodeset v(vring)=1.2 v(xfvf.ib2)=1.4 v(xfvf.ib1)=0.35
-.subckt ring_standin vssa vring
-x0 t0 vssa vssa vring vring t1 sky130_fd_sc_hd__inv_1
-x1 t1 vssa vssa vring vring t2 sky130_fd_sc_hd__inv_1
-x2 t2 vssa vssa vring vring t3 sky130_fd_sc_hd__inv_1
-x3 t3 vssa vssa vring vring t4 sky130_fd_sc_hd__inv_1
-x4 t4 vssa vssa vring vring t5 sky130_fd_sc_hd__inv_1
-x5 t5 vssa vssa vring vring t6 sky130_fd_sc_hd__inv_1
-x6 t6 vssa vssa vring vring t7 sky130_fd_sc_hd__inv_1
-x7 t7 vssa vssa vring vring t8 sky130_fd_sc_hd__inv_1
-x8 t8 vssa vssa vring vring t9 sky130_fd_sc_hd__inv_1
-x9 t9 vssa vssa vring vring t10 sky130_fd_sc_hd__inv_1
-x10 t10 vssa vssa vring vring t0 sky130_fd_sc_hd__inv_1
-c0 t0 vssa 8f
-c1 t1 vssa 8f
-c2 t2 vssa 8f
-c3 t3 vssa 8f
-c4 t4 vssa 8f
-c5 t5 vssa 8f
-c6 t6 vssa 8f
-c7 t7 vssa 8f
-c8 t8 vssa 8f
-c9 t9 vssa 8f
-c10 t10 vssa 8f
-.ends
+* The loop nodes get hints, because the held ring makes the operating point hard to find.
+.nodeset v(vring)=1.2 v(xfvf.ib2)=1.3 v(xfvf.ib1)=0.35
 
 .control
 set num_threads=1
@@ -138,6 +138,59 @@ let switches2 = switches2 + part^2
 let part = "inoise_total.m.xbias.xmis.msky130_fd_pr__nfet_01v8"
 let switches2 = switches2 + part^2
 let part = "inoise_total.m.xbias.xmisp.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+* start-up boost, off in operation
+let part = "inoise_total.m.xbias.xmie.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmiep.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbna.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbnb.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbpa.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbpb.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmib.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmibp.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbs1f.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbw1f.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbn1f.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbs2f.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbv2f.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbp2f.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbs3f.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbv3f.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbp3f.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbs1s.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbw1s.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbn1s.msky130_fd_pr__nfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbs2s.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbv2s.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbp2s.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbs3s.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbv3s.msky130_fd_pr__pfet_01v8"
+let switches2 = switches2 + part^2
+let part = "inoise_total.m.xbias.xmbp3s.msky130_fd_pr__pfet_01v8"
 let switches2 = switches2 + part^2
 let part = "inoise_total_r.xfvf.xrz.x0.rbody"
 let rz2 = part^2
