@@ -41,9 +41,10 @@ it once it is built.
    * - R4
      - The bias start and the follower's slew and overshoot exceed 8 periods.
      - serious
-     - The bias runs whenever ibias flows; the follower starts with Z precharged.
-     - ``startup`` testbench (both modes, three inputs, every corner) and
-       ``startup_follower``.
+     - The bias runs whenever ibias flows. Two starts from en missed the row (see
+       doc/failures.md), so the follower now also stays in regulation while en is low
+       and only the ring starts at en (E1 to E4).
+     - ``startup`` testbench (both modes, three inputs, every corner).
    * - R5
      - A symmetric ring started from 0 V leaves its metastable point only through
        rounding error.
@@ -103,3 +104,49 @@ it once it is built.
        clock follow different ring edges and the steps are 1 LSB.
      - Project row phase_spacing in the ``ring`` testbench, and the ``midscale``
        testbench with mismatch.
+
+
+Review of the change to en
+--------------------------
+
+Moving the follower's power-down from en to ibias changed the plan, so the change was
+reviewed in the same way, from the specification, the locked limits, the plan and the
+change alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With en and ibias raised together, the follower's own start (74 ns at 80 uA,
+       297 ns at 20 uA for the Miller capacitor alone) falls inside the periods that
+       the start-up row judges.
+     - moderate
+     - The pin table gives a minimum time from ibias to en, taken from the measured
+       power-up at slow_cold in slow mode with margin.
+     - ``startup_follower`` own run (power-up from ibias); the ``startup`` testbench
+       starts with ibias already flowing.
+   * - E2
+     - The follower's current limit at the start was keyed on en and run, so a
+       power-up from ibias at fast_hot could lift vring towards vdda.
+     - moderate
+     - The power-up peak of vring is measured with en low and with en high.
+     - ``startup_follower`` own run, vring_peak.
+   * - E3
+     - The first full difference after run leaves the logic 6 periods after en when en
+       rises just after a clock edge, not 5.5.
+     - minor
+     - The latency is given as 5.5 to 6 periods, by where en falls in the clock period.
+     - ``startup`` testbench (it counts from en to the settled raw).
+   * - E4
+     - With ibias flowing and en low, the follower and the held ring draw 0.25 to
+       0.32 mA, so en low is no longer a low-power state.
+     - minor
+     - The standby current is stated, and ibias removal is named as the only
+       power-down.
+     - Stated in doc/design.md; no row binds standby power.

@@ -1,7 +1,7 @@
 # Tests of the measurement scripts and the fit
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script {vcd stats spectrum fit} { source [file join $root scripts $script.tcl] }
+foreach script {readback stats spectrum fit} { source [file join $root scripts $script.tcl] }
 set cases [file join $root tests cases]
 
 set passed 0

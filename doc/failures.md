@@ -1,8 +1,43 @@
 # Design failures
 
-Each failure met while building the converter, with its cause and its fix. A limit
-that is still missed after three recorded attempts is marked as such, and its row
-stays in signoff/pending with its best figure.
+Each failure met while building the converter, with its cause and its fix. Figures are
+schematic figures from the run named beside them. A limit that is still missed after
+three recorded attempts is marked as such, and its row stays in signoff/pending with its
+best figure.
 
-| Block | What failed | Cause | Fix |
-|---|---|---|---|
+## Follower and bias
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The follower oscillated at about 25 MHz. | Z and vring were two poles near 100 MHz with no compensation. | 3.6 pF Miller capacitor from Z to vring (two MIM units). |
+| Phase margin was 40 deg with the Miller capacitor alone. | The pole at the fold node Y and the right-half-plane zero. | 1.2 kohm res_high_po_0p69 in series with the Miller capacitor. |
+| The Ib2 mirror units were in triode at fast_hot (-200 mV). | A short lvt M2 needed only about 50 mV of VSG, so Z sat too close to vdda. | M2 lengthened to 1 um and the Ib2 units widened. |
+| Start-up attempt 1: vring settled 102 ns (fast) and 359 ns (slow) after en at tt. | The start slews the Miller capacitor through about 1.65 V at M1's 80 uA. | Attempt 2. |
+| Start-up attempt 2, a 4x bias boost while en is high and run is low: vring settled 57 ns after en at tt fast, 95 ns at slow_cold fast, 252 ns at tt slow and 391 ns at slow_cold slow (startup_follower). The row startup read 9 periods at tt fast (startup). | The same slew. A boost of Ib1 and Ib2 alone did nothing until Vb was boosted too, and an 8x boost overshot to 1.59 V and stuck there, because Z recharges only at Ib2. | Attempt 3: the follower stays in regulation while en is low, and only the ring starts at en. |
+| M2 has -23 mV of headroom (VDS - Vdsat) at slow_cold with vring at 1.528 V at full scale + 5 % (headroom, own run). Still open. | The hvt M1 is in weak inversion and its VSG rises 155 mV from tt to slow_cold, against the 100 mV in the plan. | None yet. A wider M2, or less VSG tracking in M1, are the candidates. |
+
+## Ring and level shifters
+
+| What failed | Cause | Fix |
+|---|---|---|
+| A shifter with standard 0.84 um pull-downs and 0.42/0.5 um latch PMOS took 5 ns to flip at fast_hot with vring at 0.80 V. | The latch was too strong for the low tap swing. | lvt pull-downs and hvt latch PMOS. |
+| With 1 um latch PMOS, the falling clock lagged by up to four stages at the top of the range, so two edges coincided at some levels (2 LSB steps again). | The node that tap k+1 releases rose only through the slow PMOS. | Shorter latch PMOS. |
+| With minimum-length latch PMOS, the rising clock lagged by 0.5 to 1.1 stages. | The latch fought the pull-down harder. | M4 at 0.35 um and M3 at 0.18 um. |
+| At the slow_cold bottom the rising clock was late by 0.9 of a stage. | The slow rising taps. | Asymmetric pull-downs, 0.74 and 0.94 um, with the same total gate. |
+| The mid-scale edge spacing fell from 0.67 to 0.51 of an even spacing when first simulated through signoff. | The shifter was first sized with the libs.tech/ngspice models, and signoff uses libs.tech/combined. | Resized on the combined models. |
+| The counter margin at slow_cold was 0 % against a 2.20 ns timed period (ring). | The ring's shortest tap period at slow_cold is 2.20 ns. | The tap counters are timed at 2.00 ns at slow_cold (flow/tap_clock.txt). |
+
+## Logic and correction
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The fitted c1 came to 1950 of the 12-bit limit of 2047 on the first typical sweep (tone). | The polynomial mapped raw' onto the whole line, so c1 carried the full gain, about 2^shift. | The polynomial holds only the bow and is added to raw' (dout = r + p(u)), so every coefficient stays small. |
+| A 1.5 LSB error at the ends of a sweep when u was allowed to reach 2. | Rounding c4 to 1/8 is multiplied by u^4 = 16. | u stays within 1 (2^shift is the next power of two above half the range). |
+
+## Testbenches
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The tone's correction run loaded no logic. | The command's deck included logic.spice with $ROOT unexpanded, and the d_cosim load failure is only a message. | The command expands $ROOT in every project include and fails on d_cosim's load message. |
+| The tone was refused as off-bin. | ngspice prints parameters with six digits, so 1.171875 MHz came back as 1.17188 MHz. | The plan carries the number of cycles, and the frequency is computed from it. |
+| midscale read codes of 0 with raw_valid high. | The window began while vring was still rising. | The window starts 12 periods after en. |
