@@ -6,8 +6,8 @@ NAVE-TALLY follower headroom, bottom to full scale + 5 %
 .param vin_over={vin_low + 1.05*(vin_high - vin_low)}
 
 * supplies and bench sources
-* run rises 300 ps after the second clk edge after en, as the logic would.
-.param ten=5n trun={ten + 1.5*period + 300p}
+* The follower settles in the operating point, so run only starts the ring.
+.param trun=20n
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 iref vssa ibias 40u
@@ -16,16 +16,14 @@ vsig sig vssa pwl(0 {vin_low} 160n {vin_low} 161n {vin_low + vin_step}
 + 240n {vin_low + vin_step} 241n {vin_low + 2*vin_step} 320n {vin_low + 2*vin_step}
 + 321n {vin_low + 3*vin_step} 400n {vin_low + 3*vin_step} 401n {vin_over} 480n {vin_over})
 rsig sig vin 1k
-ven enable vssa pwl(0 0 {ten} 0 {ten + 100p} {vdd})
-ren enable en 50
 vslow mode vssa {slow*vdd}
 rslow mode slow 50
 vrun start vssa pwl(0 0 {trun} 0 {trun + 100p} {vdd})
 rrun start run 50
 
 * design
-xbias vdda vssa ibias slow ib1 ib2 vb en run bias
-xfvf vdda vssa vin en slow ib1 ib2 vb vring vring fvf
+xbias vdda vssa ibias slow ib1 ib2 vb on bias
+xfvf vdda vssa vin on slow ib1 ib2 vb vring vring fvf
 xring vdda vssa vring run ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ring
 
 * tap clock loads as in the converter

@@ -9,8 +9,8 @@ NAVE-TALLY follower loop gain, ring running, double injection at force and sense
 .param fbase={2.5meg*(4 - 3*slow)}
 .param vtone=3m itone=3u
 
-* run rises as the logic would, on the second clk edge after en
-.param ten=5n trun={ten + 1.5*period + 300p}
+* The follower settles in the operating point, so run only starts the ring.
+.param trun=20n
 
 vdda vdda 0 {vdd}
 vscale scale 0 {4 - 3*slow}
@@ -21,14 +21,12 @@ iref vssa ibias 40u
 rref ibias vssa 10meg
 vsig sig vssa {level}
 rsig sig vin 1k
-ven enable vssa pwl(0 0 {ten} 0 {ten + 100p} {vdd})
-ren enable en 50
 vslow mode vssa {slow*vdd}
 rslow mode slow 50
 vrun start vssa pwl(0 0 {trun} 0 {trun + 100p} {vdd})
 rrun start run 50
-xbias vdda vssa ibias slow ib1 ib2 vb en run bias
-xfvf vdda vssa vin en slow ib1 ib2 vb force vring fvf
+xbias vdda vssa ibias slow ib1 ib2 vb on bias
+xfvf vdda vssa vin on slow ib1 ib2 vb force vring fvf
 xring vdda vssa vring run ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ring
 xload vdda vssa ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 tap_loads
 .ends
@@ -102,7 +100,7 @@ iit7 0 jit sin(0 {itone} {12*fbase})
 .control
 set num_threads=1
 save v(scale) v(fvb) v(svb) v(fvt) v(svt) i(vfib) i(vsib) i(vfit) i(vsit) v(xvb.ck0) v(xvt.ck0)
-tran 50p 1000n 600n
+tran 50p 1020n 580n
 meas tran ring_bottom_t1 when v(xvb.ck0)=0.8 rise=2
 meas tran ring_bottom_t2 when v(xvb.ck0)=0.8 rise=6
 meas tran ring_top_t1 when v(xvt.ck0)=0.8 rise=2
@@ -113,6 +111,10 @@ echo "ring_bottom_mhz = $&ring_bottom_mhz"
 echo "ring_top_mhz = $&ring_top_mhz"
 linearize v(scale) v(fvb) v(svb) v(fvt) v(svt) i(vfib) i(vsib) i(vfit) i(vsit)
 let fbase = 2.5e6*mean(v(scale))
+
+* The analysis window sits inside the stored run, because the first and last points
+* of a run with a start time can carry a current spike of several mA.
+let window = (time ge 600e-9) and (time lt 1000e-9)
 compose harmonic values 1 2 3 4 6 8 12
 let pm_all = vector(2)
 let fc_all = vector(2)
@@ -136,10 +138,10 @@ foreach level bottom top
     let w = 2*pi*fbase*harmonic[k]
     let cw = cos(w*time)
     let sw = sin(w*time)
-    let pvf = mean(vf*cw) - j(mean(vf*sw))
-    let pvs = mean(vs*cw) - j(mean(vs*sw))
-    let pjf = mean(jf*cw) - j(mean(jf*sw))
-    let pjs = mean(js*cw) - j(mean(js*sw))
+    let pvf = mean(vf*cw*window) - j(mean(vf*sw*window))
+    let pvs = mean(vs*cw*window) - j(mean(vs*sw*window))
+    let pjf = mean(jf*cw*window) - j(mean(jf*sw*window))
+    let pjs = mean(js*cw*window) - j(mean(js*sw*window))
     let tv = -pvf/pvs
     let ti = -pjf/pjs
     let t = (tv*ti - 1)/(tv + ti + 2)

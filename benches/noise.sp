@@ -10,13 +10,11 @@ iref vssa ibias 40u
 rref ibias vssa 10meg
 vsig sig vssa dc {vin_mid} ac 1
 rsig sig vin 1k
-ven en vssa {vdd}
 vslow slow vssa 0
-vrun run vssa {vdd}
 vhold hold vssa 0
 
-xbias vdda vssa ibias slow ib1 ib2 vb en run bias
-xfvf vdda vssa vin en slow ib1 ib2 vb vring vring fvf
+xbias vdda vssa ibias slow ib1 ib2 vb on bias
+xfvf vdda vssa vin on slow ib1 ib2 vb vring vring fvf
 
 * The ring is held (tap 0 low) so that the operating point is its static one. Released,
 * an odd ring has only its metastable point at DC, with every inverter conducting.
@@ -131,66 +129,23 @@ let part = "inoise_total.m.xfvf.xmis.msky130_fd_pr__nfet_01v8"
 let switches2 = switches2 + part^2
 let part = "inoise_total.m.xfvf.xmisp.msky130_fd_pr__pfet_01v8"
 let switches2 = switches2 + part^2
-let part = "inoise_total.m.xfvf.xmie.msky130_fd_pr__nfet_01v8"
+let part = "inoise_total.m.xfvf.xmio.msky130_fd_pr__nfet_01v8"
 let switches2 = switches2 + part^2
-let part = "inoise_total.m.xfvf.xmiep.msky130_fd_pr__pfet_01v8"
+let part = "inoise_total.m.xfvf.xmiop.msky130_fd_pr__pfet_01v8"
 let switches2 = switches2 + part^2
 let part = "inoise_total.m.xbias.xmis.msky130_fd_pr__nfet_01v8"
 let switches2 = switches2 + part^2
 let part = "inoise_total.m.xbias.xmisp.msky130_fd_pr__pfet_01v8"
 let switches2 = switches2 + part^2
-* start-up boost, off in operation
-let part = "inoise_total.m.xbias.xmie.msky130_fd_pr__nfet_01v8"
+
+* ibias detector
+let part = "inoise_total.m.xbias.xmnd.msky130_fd_pr__nfet_01v8"
 let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmiep.msky130_fd_pr__pfet_01v8"
+let part = "inoise_total.m.xbias.xmpu.msky130_fd_pr__pfet_01v8"
 let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbna.msky130_fd_pr__nfet_01v8"
+let part = "inoise_total.m.xbias.xmio.msky130_fd_pr__nfet_01v8"
 let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbnb.msky130_fd_pr__nfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbpa.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbpb.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmib.msky130_fd_pr__nfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmibp.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbs1f.msky130_fd_pr__nfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbw1f.msky130_fd_pr__nfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbn1f.msky130_fd_pr__nfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbs2f.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbv2f.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbp2f.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbs3f.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbv3f.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbp3f.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbs1s.msky130_fd_pr__nfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbw1s.msky130_fd_pr__nfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbn1s.msky130_fd_pr__nfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbs2s.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbv2s.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbp2s.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbs3s.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbv3s.msky130_fd_pr__pfet_01v8"
-let switches2 = switches2 + part^2
-let part = "inoise_total.m.xbias.xmbp3s.msky130_fd_pr__pfet_01v8"
+let part = "inoise_total.m.xbias.xmiop.msky130_fd_pr__pfet_01v8"
 let switches2 = switches2 + part^2
 let part = "inoise_total_r.xfvf.xrz.x0.rbody"
 let rz2 = part^2

@@ -9,15 +9,13 @@ vddd vddd 0 {vdd}
 ib vdda ibias dc 40u
 rib vdda ibias 10meg
 
-* enable, then run two periods later, as the logic gives it
-ven en_src 0 pwl(0 0 10n 0 10.1n {vdd})
-ren en_src en 1k
+* run, as the logic gives it after en
 vrun run_src 0 pwl(0 0 30n 0 30.1n {vdd})
 rrun run_src run 1k
 vslow slow_src 0 0
 rslow slow_src slow 1k
 
-xcore vdda 0 vin ibias en slow run ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 core
+xcore vdda 0 vin ibias slow run ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 core
 
 * tap clock loads, as in the converter
 xtb0 ck0 0 0 vddd vddd tck0 sky130_fd_sc_hd__clkbuf_2

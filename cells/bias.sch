@@ -11,8 +11,7 @@ C {ipin.sym} -400 -1080 0 0 {name=p4 lab=slow sim_pinnumber=4}
 C {iopin.sym} -400 -1040 0 0 {name=p5 lab=ib1 sim_pinnumber=5}
 C {iopin.sym} -400 -1000 0 0 {name=p6 lab=ib2 sim_pinnumber=6}
 C {opin.sym} -400 -960 0 0 {name=p7 lab=vb sim_pinnumber=7}
-C {ipin.sym} -400 -920 0 0 {name=p8 lab=en sim_pinnumber=8}
-C {ipin.sym} -400 -880 0 0 {name=p9 lab=run sim_pinnumber=9}
+C {opin.sym} -400 -920 0 0 {name=p8 lab=on sim_pinnumber=8}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MIS
 W=1
 L=0.15
@@ -450,9 +449,9 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l22_G lab=vb}
 C {lab_pin.sym} 2020 1230 0 1 {name=l22_S lab=vssa}
 C {lab_pin.sym} 2020 1200 0 1 {name=l22_B lab=vssa}
 T {narrow diode: Vb = Vgs(M3) + 0.3 V, so Y sits near 0.35 V} 1940 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1200 0 0 {name=MIE
-W=1
-L=0.15
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1200 0 0 {name=MND
+W=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -464,14 +463,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2520 1170 0 1 {name=l23_D lab=en_n}
-C {lab_pin.sym} 2480 1200 0 0 {name=l23_G lab=en}
+C {lab_pin.sym} 2520 1170 0 1 {name=l23_D lab=absent}
+C {lab_pin.sym} 2480 1200 0 0 {name=l23_G lab=ibias}
 C {lab_pin.sym} 2520 1230 0 1 {name=l23_S lab=vssa}
 C {lab_pin.sym} 2520 1200 0 1 {name=l23_B lab=vssa}
-T {enable inverter, minimum} 2440 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MIEP
-W=2
-L=0.15
+T {detector: one finger of the reference, 10 uA when ibias flows} 2440 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPU
+W=0.42
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -483,12 +482,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1630 0 1 {name=l24_D lab=en_n}
-C {lab_pin.sym} -20 1600 0 0 {name=l24_G lab=en}
+C {lab_pin.sym} 20 1630 0 1 {name=l24_D lab=absent}
+C {lab_pin.sym} -20 1600 0 0 {name=l24_G lab=vssa}
 C {lab_pin.sym} 20 1570 0 1 {name=l24_S lab=vdda}
 C {lab_pin.sym} 20 1600 0 1 {name=l24_B lab=vdda}
-T {enable inverter} -60 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=MBNA
+T {weak pull-up, about 1 uA, so the detector trips at 3 to 7 uA of ibias} -60 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=MIO
 W=1
 L=0.15
 nf=1
@@ -502,31 +501,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 520 1570 0 1 {name=l25_D lab=boost}
-C {lab_pin.sym} 480 1600 0 0 {name=l25_G lab=en_n}
+C {lab_pin.sym} 520 1570 0 1 {name=l25_D lab=on}
+C {lab_pin.sym} 480 1600 0 0 {name=l25_G lab=absent}
 C {lab_pin.sym} 520 1630 0 1 {name=l25_S lab=vssa}
 C {lab_pin.sym} 520 1600 0 1 {name=l25_B lab=vssa}
-T {boost = en and not run, NOR of en_n and run} 440 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=MBNB
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 1570 0 1 {name=l26_D lab=boost}
-C {lab_pin.sym} 980 1600 0 0 {name=l26_G lab=run}
-C {lab_pin.sym} 1020 1630 0 1 {name=l26_S lab=vssa}
-C {lab_pin.sym} 1020 1600 0 1 {name=l26_B lab=vssa}
-T {NOR pull-down, minimum} 940 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=MBPA
+T {detector inverter, minimum} 440 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MIOP
 W=2
 L=0.15
 nf=1
@@ -540,409 +520,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 1630 0 1 {name=l27_D lab=boost_p}
-C {lab_pin.sym} 1480 1600 0 0 {name=l27_G lab=en_n}
-C {lab_pin.sym} 1520 1570 0 1 {name=l27_S lab=vdda}
-C {lab_pin.sym} 1520 1600 0 1 {name=l27_B lab=vdda}
-T {NOR series pull-up, 2x for the stack} 1440 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=MBPB
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2020 1630 0 1 {name=l28_D lab=boost}
-C {lab_pin.sym} 1980 1600 0 0 {name=l28_G lab=run}
-C {lab_pin.sym} 2020 1570 0 1 {name=l28_S lab=boost_p}
-C {lab_pin.sym} 2020 1600 0 1 {name=l28_B lab=vdda}
-T {NOR series pull-up} 1940 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1600 0 0 {name=MIB
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 1570 0 1 {name=l29_D lab=boost_n}
-C {lab_pin.sym} 2480 1600 0 0 {name=l29_G lab=boost}
-C {lab_pin.sym} 2520 1630 0 1 {name=l29_S lab=vssa}
-C {lab_pin.sym} 2520 1600 0 1 {name=l29_B lab=vssa}
-T {boost inverter, minimum} 2440 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MIBP
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2030 0 1 {name=l30_D lab=boost_n}
-C {lab_pin.sym} -20 2000 0 0 {name=l30_G lab=boost}
-C {lab_pin.sym} 20 1970 0 1 {name=l30_S lab=vdda}
-C {lab_pin.sym} 20 2000 0 1 {name=l30_B lab=vdda}
-T {boost inverter} -60 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2000 0 0 {name=MBS1F
-W=12
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 520 1970 0 1 {name=l31_D lab=ib1}
-C {lab_pin.sym} 480 2000 0 0 {name=l31_G lab=slow_n}
-C {lab_pin.sym} 520 2030 0 1 {name=l31_S lab=bm1f}
-C {lab_pin.sym} 520 2000 0 1 {name=l31_B lab=vssa}
-T {fast-mode select, in the drain so the mirror gate sees no kick} 440 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=MBW1F
-W=12
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 1970 0 1 {name=l32_D lab=bm1f}
-C {lab_pin.sym} 980 2000 0 0 {name=l32_G lab=boost}
-C {lab_pin.sym} 1020 2030 0 1 {name=l32_S lab=bn1f}
-C {lab_pin.sym} 1020 2000 0 1 {name=l32_B lab=vssa}
-T {boost switch, on while en is high and run low} 940 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=MBN1F
-W=60
-L=0.5
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 1970 0 1 {name=l33_D lab=bn1f}
-C {lab_pin.sym} 1480 2000 0 0 {name=l33_G lab=ibias}
-C {lab_pin.sym} 1520 2030 0 1 {name=l33_S lab=vssa}
-C {lab_pin.sym} 1520 2000 0 1 {name=l33_B lab=vssa}
-T {Ib1 boost, 12 x 30 uA; L = 0.5 um keeps the reference gate small, it is off in operation} 1440 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2000 0 0 {name=MBS2F
-W=12
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2020 2030 0 1 {name=l34_D lab=ib2}
-C {lab_pin.sym} 1980 2000 0 0 {name=l34_G lab=slow}
-C {lab_pin.sym} 2020 1970 0 1 {name=l34_S lab=bm2f}
-C {lab_pin.sym} 2020 2000 0 1 {name=l34_B lab=vdda}
-T {fast-mode select} 1940 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 2000 0 0 {name=MBV2F
-W=12
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 2030 0 1 {name=l35_D lab=bm2f}
-C {lab_pin.sym} 2480 2000 0 0 {name=l35_G lab=boost_n}
-C {lab_pin.sym} 2520 1970 0 1 {name=l35_S lab=bp2f}
-C {lab_pin.sym} 2520 2000 0 1 {name=l35_B lab=vdda}
-T {boost switch} 2440 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MBP2F
-W=52.8
-L=0.5
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2430 0 1 {name=l36_D lab=bp2f}
-C {lab_pin.sym} -20 2400 0 0 {name=l36_G lab=pgate}
-C {lab_pin.sym} 20 2370 0 1 {name=l36_S lab=vdda}
-C {lab_pin.sym} 20 2400 0 1 {name=l36_B lab=vdda}
-T {Ib2 boost, 12 x 10 uA, sized by simulation against the L = 2 um units} -60 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2400 0 0 {name=MBS3F
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 520 2430 0 1 {name=l37_D lab=vb}
-C {lab_pin.sym} 480 2400 0 0 {name=l37_G lab=slow}
-C {lab_pin.sym} 520 2370 0 1 {name=l37_S lab=bm3f}
-C {lab_pin.sym} 520 2400 0 1 {name=l37_B lab=vdda}
-T {fast-mode select} 440 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MBV3F
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 2430 0 1 {name=l38_D lab=bm3f}
-C {lab_pin.sym} 980 2400 0 0 {name=l38_G lab=boost_n}
-C {lab_pin.sym} 1020 2370 0 1 {name=l38_S lab=bp3f}
-C {lab_pin.sym} 1020 2400 0 1 {name=l38_B lab=vdda}
-T {boost switch} 940 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2400 0 0 {name=MBP3F
-W=6.0
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 2430 0 1 {name=l39_D lab=bp3f}
-C {lab_pin.sym} 1480 2400 0 0 {name=l39_G lab=pgate}
-C {lab_pin.sym} 1520 2370 0 1 {name=l39_S lab=vdda}
-C {lab_pin.sym} 1520 2400 0 1 {name=l39_B lab=vdda}
-T {raises Vb with the boost so that M3 carries it with Y above 0.3 V} 1440 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2400 0 0 {name=MBS1S
-W=3
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2020 2370 0 1 {name=l40_D lab=ib1}
-C {lab_pin.sym} 1980 2400 0 0 {name=l40_G lab=slow}
-C {lab_pin.sym} 2020 2430 0 1 {name=l40_S lab=bm1s}
-C {lab_pin.sym} 2020 2400 0 1 {name=l40_B lab=vssa}
-T {slow-mode select, in the drain so the mirror gate sees no kick} 1940 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 2400 0 0 {name=MBW1S
-W=3
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 2370 0 1 {name=l41_D lab=bm1s}
-C {lab_pin.sym} 2480 2400 0 0 {name=l41_G lab=boost}
-C {lab_pin.sym} 2520 2430 0 1 {name=l41_S lab=bn1s}
-C {lab_pin.sym} 2520 2400 0 1 {name=l41_B lab=vssa}
-T {boost switch, on while en is high and run low} 2440 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=MBN1S
-W=15
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2770 0 1 {name=l42_D lab=bn1s}
-C {lab_pin.sym} -20 2800 0 0 {name=l42_G lab=ibias}
-C {lab_pin.sym} 20 2830 0 1 {name=l42_S lab=vssa}
-C {lab_pin.sym} 20 2800 0 1 {name=l42_B lab=vssa}
-T {Ib1 boost, 3 x 30 uA; L = 0.5 um keeps the reference gate small, it is off in operation} -60 2860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2800 0 0 {name=MBS2S
-W=3
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 520 2830 0 1 {name=l43_D lab=ib2}
-C {lab_pin.sym} 480 2800 0 0 {name=l43_G lab=slow_n}
-C {lab_pin.sym} 520 2770 0 1 {name=l43_S lab=bm2s}
-C {lab_pin.sym} 520 2800 0 1 {name=l43_B lab=vdda}
-T {slow-mode select} 440 2860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2800 0 0 {name=MBV2S
-W=3
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 2830 0 1 {name=l44_D lab=bm2s}
-C {lab_pin.sym} 980 2800 0 0 {name=l44_G lab=boost_n}
-C {lab_pin.sym} 1020 2770 0 1 {name=l44_S lab=bp2s}
-C {lab_pin.sym} 1020 2800 0 1 {name=l44_B lab=vdda}
-T {boost switch} 940 2860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2800 0 0 {name=MBP2S
-W=13.2
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 2830 0 1 {name=l45_D lab=bp2s}
-C {lab_pin.sym} 1480 2800 0 0 {name=l45_G lab=pgate}
-C {lab_pin.sym} 1520 2770 0 1 {name=l45_S lab=vdda}
-C {lab_pin.sym} 1520 2800 0 1 {name=l45_B lab=vdda}
-T {Ib2 boost, 3 x 10 uA, sized by simulation against the L = 2 um units} 1440 2860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2800 0 0 {name=MBS3S
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2020 2830 0 1 {name=l46_D lab=vb}
-C {lab_pin.sym} 1980 2800 0 0 {name=l46_G lab=slow_n}
-C {lab_pin.sym} 2020 2770 0 1 {name=l46_S lab=bm3s}
-C {lab_pin.sym} 2020 2800 0 1 {name=l46_B lab=vdda}
-T {slow-mode select} 1940 2860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 2800 0 0 {name=MBV3S
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 2830 0 1 {name=l47_D lab=bm3s}
-C {lab_pin.sym} 2480 2800 0 0 {name=l47_G lab=boost_n}
-C {lab_pin.sym} 2520 2770 0 1 {name=l47_S lab=bp3s}
-C {lab_pin.sym} 2520 2800 0 1 {name=l47_B lab=vdda}
-T {boost switch} 2440 2860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MBP3S
-W=1.5
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 3230 0 1 {name=l48_D lab=bp3s}
-C {lab_pin.sym} -20 3200 0 0 {name=l48_G lab=pgate}
-C {lab_pin.sym} 20 3170 0 1 {name=l48_S lab=vdda}
-C {lab_pin.sym} 20 3200 0 1 {name=l48_B lab=vdda}
-T {raises Vb with the boost so that M3 carries it with Y above 0.3 V} -60 3260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1630 0 1 {name=l26_D lab=on}
+C {lab_pin.sym} 980 1600 0 0 {name=l26_G lab=absent}
+C {lab_pin.sym} 1020 1570 0 1 {name=l26_S lab=vdda}
+C {lab_pin.sym} 1020 1600 0 1 {name=l26_B lab=vdda}
+T {detector inverter, 2x for balanced edges} 940 1660 0 0 0.2 0.2 {}
 T {Bias mirror: 40 uA in, Ib1 = 120 uA, Ib2 = 40 uA, a quarter of each in slow mode} -400 -1500 0 0 0.3 0.3 {}
-T {While en is high and run low the boost banks raise Ib1, Ib2 and Vb four times in either mode} -400 -1460 0 0 0.3 0.3 {}
+T {on is high while ibias flows and powers the follower down when ibias is removed} -400 -1460 0 0 0.3 0.3 {}

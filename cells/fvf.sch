@@ -7,7 +7,7 @@ E {}
 C {iopin.sym} -400 -1200 0 0 {name=p1 lab=vdda sim_pinnumber=1}
 C {iopin.sym} -400 -1160 0 0 {name=p2 lab=vssa sim_pinnumber=2}
 C {ipin.sym} -400 -1120 0 0 {name=p3 lab=vin sim_pinnumber=3}
-C {ipin.sym} -400 -1080 0 0 {name=p4 lab=en sim_pinnumber=4}
+C {ipin.sym} -400 -1080 0 0 {name=p4 lab=on sim_pinnumber=4}
 C {ipin.sym} -400 -1040 0 0 {name=p5 lab=slow sim_pinnumber=5}
 C {iopin.sym} -400 -1000 0 0 {name=p6 lab=ib1 sim_pinnumber=6}
 C {iopin.sym} -400 -960 0 0 {name=p7 lab=ib2 sim_pinnumber=7}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 480 0 0 0 {name=l1_G lab=slow}
 C {lab_pin.sym} 520 -30 0 1 {name=l1_S lab=vdda}
 C {lab_pin.sym} 520 0 0 1 {name=l1_B lab=vdda}
 T {mode inverter} 440 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MIE
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MIO
 W=1
 L=0.15
 nf=1
@@ -66,12 +66,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -30 0 1 {name=l2_D lab=en_n}
-C {lab_pin.sym} 980 0 0 0 {name=l2_G lab=en}
+C {lab_pin.sym} 1020 -30 0 1 {name=l2_D lab=off}
+C {lab_pin.sym} 980 0 0 0 {name=l2_G lab=on}
 C {lab_pin.sym} 1020 30 0 1 {name=l2_S lab=vssa}
 C {lab_pin.sym} 1020 0 0 1 {name=l2_B lab=vssa}
-T {enable inverter, minimum} 940 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MIEP
+T {power-down inverter, minimum} 940 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MIOP
 W=2
 L=0.15
 nf=1
@@ -85,11 +85,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 30 0 1 {name=l3_D lab=en_n}
-C {lab_pin.sym} 1480 0 0 0 {name=l3_G lab=en}
+C {lab_pin.sym} 1520 30 0 1 {name=l3_D lab=off}
+C {lab_pin.sym} 1480 0 0 0 {name=l3_G lab=on}
 C {lab_pin.sym} 1520 -30 0 1 {name=l3_S lab=vdda}
 C {lab_pin.sym} 1520 0 0 1 {name=l3_B lab=vdda}
-T {enable inverter} 1440 60 0 0 0.2 0.2 {}
+T {power-down inverter} 1440 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 0 0 0 {name=M1A
 W=200
 L=0.5
@@ -295,10 +295,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 830 0 1 {name=l14_D lab=ib2}
-C {lab_pin.sym} 980 800 0 0 {name=l14_G lab=en}
+C {lab_pin.sym} 980 800 0 0 {name=l14_G lab=on}
 C {lab_pin.sym} 1020 770 0 1 {name=l14_S lab=vdda}
 C {lab_pin.sym} 1020 800 0 1 {name=l14_B lab=vdda}
-T {holds Z at vdda while en is low} 940 860 0 0 0.2 0.2 {}
+T {holds Z at vdda while ibias is removed} 940 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MPD
 W=4
 L=0.15
@@ -314,10 +314,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1520 770 0 1 {name=l15_D lab=force}
-C {lab_pin.sym} 1480 800 0 0 {name=l15_G lab=en_n}
+C {lab_pin.sym} 1480 800 0 0 {name=l15_G lab=off}
 C {lab_pin.sym} 1520 830 0 1 {name=l15_S lab=vssa}
 C {lab_pin.sym} 1520 800 0 1 {name=l15_B lab=vssa}
-T {pulls vring to ground while en is low} 1440 860 0 0 0.2 0.2 {}
+T {pulls vring to ground while ibias is removed} 1440 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2000 800 0 0 {name=RZ
 L=1.6
 model=res_high_po_0p69

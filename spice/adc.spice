@@ -3,7 +3,7 @@
 .subckt nave_tally vdda vssa vddd vssd vin ibias en slow clk rst_n
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 raw_valid
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 dout_valid
-xcore vdda vssa vin ibias en slow run ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 core
+xcore vdda vssa vin ibias slow run ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 core
 
 * tap clock buffers
 * Each drives the clock pins of 12 flip-flops (about 1.8 fF each) and a 5 fF
