@@ -40,7 +40,7 @@ pending:
 
 # follower headroom sweep at the two extreme corners (own run)
 headroom: build
-	signoff sim $(CONFIG) headroom --corner slow_cold,fast_hot
+	signoff sim $(CONFIG) headroom --corner slow_cold,fast_hot --schematic
 
 clean:
 	rm -rf build

@@ -36,8 +36,9 @@ it once it is built.
        its headroom.
      - serious
      - M1 is pfet_01v8_hvt like the ring's PMOS, so vring tracks the corner.
-     - ``headroom`` own run at slow_cold and fast_hot; the model's slow-mode tone is
-       not yet built.
+     - ``headroom`` own run at slow_cold and fast_hot, which still finds M2 23 mV short
+       at slow_cold (listed in signoff/pending); the model's slow-mode tone is not yet
+       built.
    * - R4
      - The bias start and the follower's slew and overshoot exceed 8 periods.
      - serious

@@ -26,7 +26,32 @@ with a quarter of the follower bias. The design and its blocks are described in
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the whole `signoff run` of the CI check on a clean clone
+(26.5 minutes on 8 cores) and is a schematic figure: nothing is drawn yet, so no figure
+is extracted, and the real-number model is not built yet. The specification's rows on the
+model, the logic benches and the flow are open in signoff/pending.
+
+| Row | Limit | tt | slow_cold | fast_hot | Testbench |
+|---|---|---|---|---|---|
+| tone_tt, SNDR after correction, -6 dBFS | at least 38 dB | 52.1 dB (33.9 dB before correction, SFDR 58.1 dB) | | | tone |
+| levels_span, fast mode | at least 32 LSB | 78.0 | 81.4 | 75.9 | dclevels |
+| levels_monotonic | 1 | 1 | 1 | 1 | dclevels |
+| midscale, worst of both modes and 3 mismatch samples | at most 2 LSB | 1.31 | 1.48 | 1.31 | midscale |
+| startup, worst of both modes and three inputs | at most 8 periods | 6 | 6 | 6 | startup |
+| loop_pm, worst of bottom and full scale + 5 %, fast / slow | at least 45 deg | 52.2 / 52.6 | 57.5 / 55.6 | 48.4 / 53.2 | loop |
+| noise, 10 kHz to 6.25 MHz, estimated from .noise | at most 50 uVrms | 26.8 | 21.2 | 30.6 | noise |
+| power_tt | at most 3 mW | 0.649 mW | | | power |
+| ring_span, fast-mode edges | at least 32 | 77.8 | 80.5 | 74.4 | ring |
+| ring_monotonic | 1 | 1 | 1 | 1 | ring |
+| counter_margin | at least 0 % | 36.4 | 10.0 | 59.7 | ring |
+| phase_spacing (project row), closest of 22 edges | at least 0.5 of period/22 | 0.82 | 0.89 | 0.85 | ring |
+| fit_quartic | at most 1 % | 0.038 % | | | fit |
+| fit_truncated | 1 | 1 | | | fit |
+
+The typical tone's raw line has a gain of 225.7 LSB/V and an offset of 16.0 LSB (tone,
+before correction, untrimmed). The follower headroom sweep (`make headroom`, an own run)
+still finds M2 23 mV short of saturation at slow_cold at full scale + 5 %, which is
+listed in signoff/pending.
 
 ## Use
 
@@ -43,4 +68,36 @@ OPEN has failed only on rows listed in signoff/pending.
 
 CI (`.ci/run`) installs what it needs and calls `make test`.
 
-TIMING_TABLE
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf schematics: bias, fvf, lshift |
+| spice/ | hand-written levels above them: ring, core, logic, adc |
+| rtl/ | SystemVerilog logic and the d_cosim wrapper |
+| benches/ | ngspice testbenches, named as the figures they print |
+| scripts/ | Tcl read-back, statistics, spectrum and the correction fit |
+| tests/ | the project's own tests, their cases and the cosim check |
+| flow/ | the periods at which the tap-clock counters are timed |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes, design review findings and design failures |
+
+## Simulation time
+
+A 100 ns slice of the whole converter at mid-scale (testbench slice, tt) took 12.6 s of
+transient analysis after a 60 ns start, measured while other runs shared the machine.
+The table gives each testbench's runs in the CI check above, with the wall time of each
+run while eight ran at once.
+
+| Testbench | Runs | Simulated per run | Minutes per run | minutes setting |
+|---|---|---|---|---|
+| tone | 1 (tt) | 2.1 us staircase, then 2.8 us tone | 14.4 | 40 |
+| dclevels | 3 | 1.2 us | 2.6 to 3.7 | 20 |
+| midscale | 18 (3 corners, 2 modes, 3 samples) | 0.78 us fast, 3.1 us slow | 1.4 to 3.1 fast, 6.5 to 10.9 slow | 20 |
+| startup | 6 | 0.74 us fast, 3.0 us slow | 1.3 to 2.1 fast, 5.9 to 7.7 slow | 20 |
+| loop | 6 | 1.0 us, four loop copies | 5.3 to 6.3 | 20 |
+| ring | 3 | 1.1 us, core only | 0.9 to 1.0 | 20 |
+| power | 1 | 0.2 us | 0.7 | 10 |
+| noise | 3 | .noise | under 0.1 | 5 |
+| fit | 1 | none | under 0.1 | 2 |
+
+The runs add up to 184 CPU-minutes. The whole CI check, with the build and the
+project's own tests, took 1590 s on 8 cores.

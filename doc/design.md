@@ -12,6 +12,24 @@ degree-4 polynomial, fitted per part from a DC sweep, maps raw onto a straight l
 All figures below name the run that made them. They are schematic figures unless they
 say otherwise, because nothing is drawn yet.
 
+## Converter pins
+
+spice/adc.spice is the whole converter: the analog core, a kit clkbuf_2 on every tap
+clock (loaded like the 12 flip-flop clock pins it drives), the sample clock buffer and
+the logic.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vin | input | 0.010 to 0.360 V full scale, from 1 kohm |
+| ibias | input | 40 uA from the bench. Bias and follower run while it flows; removing it is the power-down |
+| en | input | high starts conversion, at least 700 ns after ibias starts to flow; low stops the ring |
+| slow | input | 1 selects slow mode (25 MS/s), changed only while en is low |
+| clk | input | sample clock at Fs |
+| rst_n | input | asynchronous reset of the logic, released before en rises |
+| raw[10:0], raw_valid | output | raw sum, one LSB per ring edge |
+| dout[15:0], dout_valid | output | corrected code, 10 periods after raw |
+| vdda, vddd | supply | 1.62 to 1.98 V |
+
 ## Analog core
 
 spice/core.spice joins the four analog blocks. The follower's force pin (the pass
@@ -23,10 +41,53 @@ testbench can open the loop by instancing the blocks itself.
 | vdda, vssa | supply | analog supply, 1.62 to 1.98 V |
 | vin | input | analog input, 0.010 to 0.360 V full scale, from 1 kohm |
 | ibias | input | 40 uA from the bench into an NMOS diode |
-| en | input | low holds the follower off and pulls vring to ground |
 | slow | input | 1 selects slow mode, changed only while en is low |
 | run | input | from the logic, two clk edges after en; low holds tap 0 low |
 | ck0 to ck10 | output | tap clocks at 1.8 V, one per level shifter |
+
+### Bias mirror
+
+A 40 uA reference from the bench flows into an NMOS diode (L = 2 um). Four NMOS units
+of 30 uA give Ib1 = 120 uA, which sinks at the fold node Y, and four PMOS units of 10 uA,
+mirrored through a 20 uA PMOS diode, give Ib2 = 40 uA into Z. A narrow NMOS diode fed
+with 10 uA makes the cascode gate bias Vb, so Y sits near 0.35 V. Slow mode opens three
+units of each with switches in their sources (the fourth has an identical switch that
+is always on). The mirror gain stays at 3 and every mirror device is 2 um long, because
+the reference's flicker noise reaches the input through M1.
+
+The bias runs whenever ibias flows, and so does the follower. One finger of the
+reference drives a detector against a weak PMOS pull-up (about 1 uA), and an inverter
+turns it into `on`, which is high while ibias flows. With ibias removed, `on` falls,
+the follower's Z is held at vdda and vring is pulled to ground. Removing ibias is the
+only power-down.
+
+### Follower
+
+The follower is a PMOS flipped-voltage follower folded through an NMOS cascode. M1
+(pfet_01v8_hvt, four segments of 200/0.5 um, body at its source) senses vring at its
+source with vin at its gate, and its drain current (Ib1 - Ib2 = 80 uA) folds through M3
+(20/0.5 um, gate Vb) into Z, which drives the low-threshold pass device M2 (four
+100/1 um). So vring = vin + VSG1, with VSG1 near 0.99 V at tt, and the input range of
+0.010 to 0.360 V puts vring at 1.00 to 1.35 V at tt. M1's threshold flavour tracks the
+ring's PMOS, so vring moves up at slow_cold and down at fast_hot for the same input.
+Slow mode cuts three of M1's segments at their drains together with three quarters of
+the bias, so VSG1 and the ring's range hold.
+
+A 3.6 pF Miller capacitor from Z to vring, with a 1.2 kohm res_high_po_0p69 in series
+against the right-half-plane zero, compensates the loop, and 4.2 pF of MIM decouples
+vring. The loop crosses over at 21 to 26 MHz in fast mode and 6 to 8 MHz in slow mode.
+
+The follower stays in regulation while en is low, loaded by the held ring, whose hold
+device fights the inverter driving tap 0 and draws 66 to 137 uA from vring. At en only
+the ring starts, and the follower answers the ring's load step. Starting the follower
+itself from en was tried twice and missed the start-up row (doc/failures.md), because
+its start slews the Miller capacitor through about 1.65 V at M1's current. The
+follower's own start from ibias therefore has to be over before en rises: en must
+follow ibias by at least 700 ns, set by slow_cold in slow mode (startup_follower).
+While the ring is held, vring overshoots by at most 13 mV at power-up. With ibias
+flowing and en low, the core draws 0.15 to 0.24 mA (startup_follower, every corner), so
+en low is not a low-power state. At run, vring rises by up to 14 mV and is back within
+3 mV after one period.
 
 ### Ring
 

@@ -13,7 +13,8 @@ best figure.
 | Phase margin was 40 deg with the Miller capacitor alone. | The pole at the fold node Y and the right-half-plane zero. | 1.2 kohm res_high_po_0p69 in series with the Miller capacitor. |
 | The Ib2 mirror units were in triode at fast_hot (-200 mV). | A short lvt M2 needed only about 50 mV of VSG, so Z sat too close to vdda. | M2 lengthened to 1 um and the Ib2 units widened. |
 | Start-up attempt 1: vring settled 102 ns (fast) and 359 ns (slow) after en at tt. | The start slews the Miller capacitor through about 1.65 V at M1's 80 uA. | Attempt 2. |
-| Start-up attempt 2, a 4x bias boost while en is high and run is low: vring settled 57 ns after en at tt fast, 95 ns at slow_cold fast, 252 ns at tt slow and 391 ns at slow_cold slow (startup_follower). The row startup read 9 periods at tt fast (startup). | The same slew. A boost of Ib1 and Ib2 alone did nothing until Vb was boosted too, and an 8x boost overshot to 1.59 V and stuck there, because Z recharges only at Ib2. | Attempt 3: the follower stays in regulation while en is low, and only the ring starts at en. |
+| Start-up attempt 2, a 4x bias boost while en is high and run is low: vring settled 57 ns after en at tt fast, 95 ns at slow_cold fast, 252 ns at tt slow and 391 ns at slow_cold slow (startup_follower). The row startup read 8 to 14 periods, 14 at slow_cold slow (startup, whole signoff run). | The same slew. A boost of Ib1 and Ib2 alone did nothing until Vb was boosted too, and an 8x boost overshot to 1.59 V and stuck there, because Z recharges only at Ib2. | Attempt 3: the follower stays in regulation while en is low, and only the ring starts at en. An ibias-present detector in the bias powers the follower down instead of en. The row then reads 6 periods at every corner in both modes (startup), which is the logic's own latency. |
+| The loop bench read 34 deg at the top input at slow_cold fast. | The first and last stored points of a run with a start time carried a current spike of several mA in the injection ammeters. | The run goes from 580 to 1020 ns and the analysis uses 600 to 1000 ns only. |
 | M2 has -23 mV of headroom (VDS - Vdsat) at slow_cold with vring at 1.528 V at full scale + 5 % (headroom, own run). Still open. | The hvt M1 is in weak inversion and its VSG rises 155 mV from tt to slow_cold, against the 100 mV in the plan. | None yet. A wider M2, or less VSG tracking in M1, are the candidates. |
 
 ## Ring and level shifters
