@@ -27,7 +27,7 @@ with a quarter of the follower bias. The design and its blocks are described in
 ## Results
 
 Every figure below is from the whole `signoff run` of the CI check on a clean clone
-(26.5 minutes on 8 cores) and is a schematic figure: nothing is drawn yet, so no figure
+(23.5 minutes on 8 cores) and is a schematic figure: nothing is drawn yet, so no figure
 is extracted, and the real-number model is not built yet. The specification's rows on the
 model, the logic benches and the flow are open in signoff/pending.
 
@@ -89,15 +89,15 @@ run while eight ran at once.
 
 | Testbench | Runs | Simulated per run | Minutes per run | minutes setting |
 |---|---|---|---|---|
-| tone | 1 (tt) | 2.1 us staircase, then 2.8 us tone | 14.4 | 40 |
-| dclevels | 3 | 1.2 us | 2.6 to 3.7 | 20 |
-| midscale | 18 (3 corners, 2 modes, 3 samples) | 0.78 us fast, 3.1 us slow | 1.4 to 3.1 fast, 6.5 to 10.9 slow | 20 |
-| startup | 6 | 0.74 us fast, 3.0 us slow | 1.3 to 2.1 fast, 5.9 to 7.7 slow | 20 |
-| loop | 6 | 1.0 us, four loop copies | 5.3 to 6.3 | 20 |
-| ring | 3 | 1.1 us, core only | 0.9 to 1.0 | 20 |
-| power | 1 | 0.2 us | 0.7 | 10 |
+| tone | 1 (tt) | 2.1 us staircase, then 2.8 us tone | 11.3 | 40 |
+| dclevels | 3 | 1.2 us | 2.1 to 2.9 | 20 |
+| midscale | 18 (3 corners, 2 modes, 3 samples) | 0.78 us fast, 3.1 us slow | 1.3 to 2.1 fast, 5.0 to 8.6 slow | 20 |
+| startup | 6 | 0.74 us fast, 3.0 us slow | 1.1 to 1.6 fast, 4.4 to 6.0 slow | 20 |
+| loop | 6 | 1.0 us, four loop copies | 4.9 to 7.1 | 20 |
+| ring | 3 | 1.1 us, core only | 0.8 to 1.1 | 20 |
+| power | 1 | 0.2 us | 0.5 | 10 |
 | noise | 3 | .noise | under 0.1 | 5 |
 | fit | 1 | none | under 0.1 | 2 |
 
-The runs add up to 184 CPU-minutes. The whole CI check, with the build and the
-project's own tests, took 1590 s on 8 cores.
+The runs add up to 154 CPU-minutes. The whole CI check, with the build and the
+project's own tests, took 1407 s on 8 cores.
