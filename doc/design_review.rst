@@ -21,6 +21,8 @@ it once it is built.
      - serious
      - inv_2 stages, a fixed tap load under 4 fF, a 60-edge span target at every corner.
      - ``ring`` testbench (span_edges at every corner) and ``dclevels`` (span_lsb).
+       The slow_cold ring run with the tap estimate swept from 4 to 12 fF is not run
+       yet.
    * - R2
      - A shifter that fires only on rising taps pairs the edges of neighbouring
        shifters, so raw moves in 2 LSB steps and loses 6 dB.
@@ -51,7 +53,8 @@ it once it is built.
        rounding error.
      - moderate
      - A kit NMOS holds tap 0 low until run, with identical dummies on the other taps.
-     - ``startup`` and ``ring`` testbenches.
+     - ``startup`` and ``ring`` testbenches start from the hold. The check that the
+       start time does not move between two reltol values is not run yet.
    * - R6
      - The one-vector d_cosim wrapper cannot carry the coefficients, and the bridge
        defaults never read a 1.

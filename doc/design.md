@@ -67,7 +67,7 @@ The follower is a PMOS flipped-voltage follower folded through an NMOS cascode. 
 (pfet_01v8_hvt, four segments of 200/0.5 um, body at its source) senses vring at its
 source with vin at its gate, and its drain current (Ib1 - Ib2 = 80 uA) folds through M3
 (20/0.5 um, gate Vb) into Z, which drives the low-threshold pass device M2 (four
-100/1 um). So vring = vin + VSG1, with VSG1 near 0.99 V at tt, and the input range of
+100/1 um). So vring = vin + VSG1, with VSG1 near 0.99 V at tt (headroom, schematic), and the input range of
 0.010 to 0.360 V puts vring at 1.00 to 1.35 V at tt. M1's threshold flavour tracks the
 ring's PMOS, so vring moves up at slow_cold and down at fast_hot for the same input.
 Slow mode cuts three of M1's segments at their drains together with three quarters of
@@ -75,10 +75,11 @@ the bias, so VSG1 and the ring's range hold.
 
 A 3.6 pF Miller capacitor from Z to vring, with a 1.2 kohm res_high_po_0p69 in series
 against the right-half-plane zero, compensates the loop, and 4.2 pF of MIM decouples
-vring. The loop crosses over at 21 to 26 MHz in fast mode and 6 to 8 MHz in slow mode.
+vring. The loop crosses over at 21 to 26 MHz in fast mode and 6 to 8 MHz in slow mode (loop,
+schematic, every corner).
 
 The follower stays in regulation while en is low, loaded by the held ring, whose hold
-device fights the inverter driving tap 0 and draws 66 to 137 uA from vring. At en only
+device fights the inverter driving tap 0 and draws 66 to 137 uA from vring (ring_block, schematic). At en only
 the ring starts, and the follower answers the ring's load step. Starting the follower
 itself from en was tried twice and missed the start-up row (doc/failures.md), because
 its start slews the Miller capacitor through about 1.65 V at M1's current. The
@@ -92,8 +93,8 @@ en low is not a low-power state. At run, vring rises by up to 14 mV and is back 
 ### Ring
 
 Eleven sky130_fd_sc_hd__inv_2 stages run from vring. We chose inv_2 over inv_1 for the
-span: the ring testbench gives 78 edges per fast sample at tt and 64 at slow_cold
-(ring, schematic), against the specification's 32 and our target of 60. A kit NMOS holds
+span: the ring testbench gives 78 edges per fast sample at tt, 80 at slow_cold and 74
+at fast_hot (ring, schematic, in the CI check of the README), against the specification's 32 and our target of 60. A kit NMOS holds
 tap 0 low until run rises, and ten identical NMOS with their gates at vssa sit on the
 other taps so that every tap carries the same load. Without the hold, a symmetric ring
 started from 0 V would leave its metastable point only through rounding error. Each tap
@@ -110,7 +111,8 @@ follow two different ring edges. The 22 counters therefore see 22 distinct phase
 raw moves in 1 LSB steps. A shifter that fired only on rising taps would pair the
 edges of neighbouring shifters and move raw in 2 LSB steps, which leaves the mid-scale
 row no room for mismatch. The ring testbench measures the closest pair of the 22
-edges at mid-scale as 0.82 of an even spacing at tt (ring, schematic).
+edges at mid-scale as 0.82 of an even spacing at tt, 0.89 at slow_cold and 0.85 at
+fast_hot (ring, schematic).
 
 The pull-downs are low-threshold devices and the latch PMOS are hvt, so the shifter
 still flips at fast_hot with vring at 0.80 V, below the 0.90 V bottom of that corner's
