@@ -34,7 +34,7 @@ best figure.
 |---|---|---|
 | The fitted c1 came to 1950 of the 12-bit limit of 2047 on the first typical sweep (tone). | The polynomial mapped raw' onto the whole line, so c1 carried the full gain, about 2^shift. | The polynomial holds only the bow and is added to raw' (dout = r + p(u)), so every coefficient stays small. |
 | The cosim library came out as a file named `.so`. | vlnggen names its library after the first `.v` file, and the sources are `.sv`. | rtl/cosim.mk links the wrapper as `nave_tally_cosim.v` in an emptied work folder, and fails when no library is left, because ngspice exits 0 when vlnggen stops early. |
-| A 1.5 LSB error at the ends of a sweep when u was allowed to reach 2. | Rounding c4 to 1/8 is multiplied by u^4 = 16. | u stays within 1 (2^shift is the next power of two above half the range). |
+| The fixed-point result sat 1.06 raw' (0.26 fast LSB) from the real polynomial at the end of the hand-written sweep when u was allowed to reach 2 (tests/run.tcl). | Rounding c4 to 1/8 is multiplied by u^4 = 16. | u stays within 1 (2^shift is the next power of two above half the range). |
 
 ## Testbenches
 
