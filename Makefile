@@ -5,7 +5,7 @@ LEAVES := bias fvf lshift
 CONFIG := signoff/nave_tally.toml
 .DEFAULT_GOAL := all
 
-.PHONY: all build netlists test tests signoff pending headroom clean
+.PHONY: all build netlists layout test tests signoff pending headroom clean
 
 include rtl/cosim.mk
 
@@ -13,7 +13,7 @@ include rtl/cosim.mk
 all: build
 	signoff sim $(CONFIG) tone --corner tt
 
-build: netlists cosim
+build: netlists cosim layout
 
 # leaf schematics
 netlists: $(LEAVES:%=build/xschem/%.spice)
@@ -23,6 +23,19 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# drawn blocks
+# Magic writes GDS only; DRC, LVS and extraction are signoff's.
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 \
+	  || { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -20 build/gds/$*.magic.log; exit 1; }
 
 # own tests, then the sign-off run whose last line is the verdict
 test: build tests signoff
