@@ -42,6 +42,20 @@ proc near {value reference tolerance} {
     return [expr {abs($value - $reference) <= $tolerance}]
 }
 
+# Figures that a post script prints for a run folder
+proc post {script folder} {
+    global root env
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root scripts $script]} output]
+    unset env(SIGNOFF_DIR)
+    if {$status} { error "$script failed: $output" }
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set values $name $value }
+    }
+    return $values
+}
+
 # tone records
 proc tone {count bin amplitude {spurs {}}} {
     set codes {}

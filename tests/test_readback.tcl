@@ -33,19 +33,6 @@ proc converter_run {name plan codes {valid {}}} {
     return $folder
 }
 
-proc post {script folder} {
-    global root env
-    set env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $root scripts $script]} output]
-    unset env(SIGNOFF_DIR)
-    if {$status} { error "$script failed: $output" }
-    set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set values $name $value }
-    }
-    return $values
-}
-
 check readback_codes_line_up_with_the_clock {
     # The code leaving the register at edge k is read in period k, not k + 1.
     set folder [converter_run readback {period 1e-8 tfirst 3e-8 samples 4} {5 6 7 8 9 10 11}]
