@@ -8,13 +8,18 @@ NAVE-TALLY follower headroom, bottom to full scale + 5 %
 * supplies and bench sources
 * The follower settles in the operating point, so run only starts the ring.
 .param trun=20n
+
+* levels
+* Slow mode's loop crosses over near 5 MHz, so its levels are four times longer to settle.
+.param tlevel={slow > 0.5 ? 320n : 80n}
+vlevel level_time 0 {tlevel}
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 iref vssa ibias 40u
 rref ibias vssa 10meg
-vsig sig vssa pwl(0 {vin_low} 160n {vin_low} 161n {vin_low + vin_step}
-+ 240n {vin_low + vin_step} 241n {vin_low + 2*vin_step} 320n {vin_low + 2*vin_step}
-+ 321n {vin_low + 3*vin_step} 400n {vin_low + 3*vin_step} 401n {vin_over} 480n {vin_over})
+vsig sig vssa pwl(0 {vin_low} {2*tlevel} {vin_low} {2*tlevel + 1n} {vin_low + vin_step}
++ {3*tlevel} {vin_low + vin_step} {3*tlevel + 1n} {vin_low + 2*vin_step} {4*tlevel} {vin_low + 2*vin_step}
++ {4*tlevel + 1n} {vin_low + 3*vin_step} {5*tlevel} {vin_low + 3*vin_step} {5*tlevel + 1n} {vin_over} {6*tlevel} {vin_over})
 rsig sig vin 1k
 vslow mode vssa {slow*vdd}
 rslow mode slow 50
@@ -52,17 +57,24 @@ c10 t10 vssa 27f
 
 .control
 set num_threads=1
-save v(vring)
+save v(vring) v(level_time)
 save @m.xfvf.xm1a.msky130_fd_pr__pfet_01v8_hvt[vds] @m.xfvf.xm1a.msky130_fd_pr__pfet_01v8_hvt[vdsat]
-save @m.xfvf.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xfvf.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xfvf.xm2.msky130_fd_pr__pfet_01v8[vds] @m.xfvf.xm2.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xfvf.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xfvf.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xbias.xmn1a.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmn1a.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xbias.xmp2a.msky130_fd_pr__pfet_01v8[vds] @m.xbias.xmp2a.msky130_fd_pr__pfet_01v8[vdsat]
-tran 50p 480n
+op
+let tlevel = v(level_time)
+if tlevel > 100e-9
+  tran 100p 1920n
+else
+  tran 50p 480n
+end
+let tlevel = v(level_time)[0]
 
 * least VDS - Vdsat of each device over the five levels
 let m1 = abs(@m.xfvf.xm1a.msky130_fd_pr__pfet_01v8_hvt[vds]) - abs(@m.xfvf.xm1a.msky130_fd_pr__pfet_01v8_hvt[vdsat])
-let m2 = abs(@m.xfvf.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfvf.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m2 = abs(@m.xfvf.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfvf.xm2.msky130_fd_pr__pfet_01v8[vdsat])
 let m3 = abs(@m.xfvf.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfvf.xm3.msky130_fd_pr__nfet_01v8[vdsat])
 let mib1 = abs(@m.xbias.xmn1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn1a.msky130_fd_pr__nfet_01v8[vdsat])
 let mib2 = abs(@m.xbias.xmp2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp2a.msky130_fd_pr__pfet_01v8[vdsat])
@@ -72,21 +84,22 @@ let m3_all = vector(5)
 let ib1_all = vector(5)
 let ib2_all = vector(5)
 let k = 0
-foreach stop 160e-9 240e-9 320e-9 400e-9 480e-9
-  let start = $stop - 30e-9
-  meas tran vr avg v(vring) from=$&start to=$stop
-  meas tran a1 min m1 from=$&start to=$stop
-  meas tran a2 min m2 from=$&start to=$stop
-  meas tran a3 min m3 from=$&start to=$stop
-  meas tran a4 min mib1 from=$&start to=$stop
-  meas tran a5 min mib2 from=$&start to=$stop
+while k < 5
+  let stop = (k + 2)*tlevel
+  let start = stop - 30e-9
+  meas tran vr avg v(vring) from=$&start to=$&stop
+  meas tran a1 min m1 from=$&start to=$&stop
+  meas tran a2 min m2 from=$&start to=$&stop
+  meas tran a3 min m3 from=$&start to=$&stop
+  meas tran a4 min mib1 from=$&start to=$&stop
+  meas tran a5 min mib2 from=$&start to=$&stop
   let m1_all[k] = 1e3*a1
   let m2_all[k] = 1e3*a2
   let m3_all[k] = 1e3*a3
   let ib1_all[k] = 1e3*a4
   let ib2_all[k] = 1e3*a5
   let k = k + 1
-  echo "vring at $stop s: $&vr V"
+  echo "vring at $&stop s: $&vr V"
 end
 let m1_mv = vecmin(m1_all)
 let m2_mv = vecmin(m2_all)

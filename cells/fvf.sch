@@ -261,10 +261,10 @@ C {lab_pin.sym} -20 800 0 0 {name=l12_G lab=vb}
 C {lab_pin.sym} 20 830 0 1 {name=l12_S lab=ib1}
 C {lab_pin.sym} 20 800 0 1 {name=l12_B lab=vssa}
 T {fold cascode, 40 uA, moderate inversion} -60 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=M2
-W=100
-L=1
-nf=20
+C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=M2
+W=300
+L=0.5
+nf=60
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -272,14 +272,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 520 830 0 1 {name=l13_D lab=force}
 C {lab_pin.sym} 480 800 0 0 {name=l13_G lab=ib2}
 C {lab_pin.sym} 520 770 0 1 {name=l13_S lab=vdda}
 C {lab_pin.sym} 520 800 0 1 {name=l13_B lab=vdda}
-T {pass device: lvt, L = 1 um keeps Vsg above 0.3 V at fast_hot, 400 um for Vdsat at slow_cold} 440 860 0 0 0.2 0.2 {}
+T {pass device: standard Vt keeps Vsg and the Ib2 source's headroom at fast_hot, 1200/0.5 um for 57 mV over Vdsat at slow_cold} 440 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MPZ
 W=4
 L=0.15
@@ -330,11 +330,11 @@ T {1.2 kohm nulling resistor, moves the Miller zero into the left half plane} 19
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 800 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 770 0 1 {name=l17_c0 lab=zc}
 C {lab_pin.sym} 2500 830 0 1 {name=l17_c1 lab=force}
-T {Miller capacitor, half of 3.6 pF} 2440 860 0 0 0.2 0.2 {}
+T {Miller capacitor, a third of 5.4 pF for 58 deg at fast_hot} 2440 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l18_c0 lab=zc}
 C {lab_pin.sym} 0 1230 0 1 {name=l18_c1 lab=force}
-T {Miller capacitor, half of 3.6 pF} -60 1260 0 0 0.2 0.2 {}
+T {Miller capacitor, a third of 5.4 pF} -60 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1200 0 0 {name=CO1 model=cap_mim_m3_1 W=30 L=35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 1170 0 1 {name=l19_c0 lab=force}
 C {lab_pin.sym} 500 1230 0 1 {name=l19_c1 lab=vssa}
@@ -343,5 +343,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1200 0 0 {name=CO2 model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 1000 1170 0 1 {name=l20_c0 lab=force}
 C {lab_pin.sym} 1000 1230 0 1 {name=l20_c1 lab=vssa}
 T {vring decoupling, half of 4.2 pF} 940 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1200 0 0 {name=CC3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1170 0 1 {name=l21_c0 lab=zc}
+C {lab_pin.sym} 1500 1230 0 1 {name=l21_c1 lab=force}
+T {Miller capacitor, a third of 5.4 pF} 1440 1260 0 0 0.2 0.2 {}
 T {Folded PMOS flipped-voltage follower} -400 -1500 0 0 0.3 0.3 {}
 T {fold node Y is net ib1, node Z is net ib2} -400 -1460 0 0 0.3 0.3 {}
