@@ -5,7 +5,7 @@ LEAVES := bias fvf lshift
 CONFIG := signoff/nave_tally.toml
 .DEFAULT_GOAL := all
 
-.PHONY: all build netlists layout test tests signoff pending headroom clean
+.PHONY: all build netlists layout test tests signoff pending headroom crossings mismatch reltol clean
 
 include rtl/cosim.mk
 
@@ -54,6 +54,30 @@ pending:
 # follower headroom sweep at the two extreme corners (own run)
 headroom: build
 	signoff sim $(CONFIG) headroom --corner slow_cold,fast_hot --schematic
+
+# each block's shortest testbench at the corner crossings (own runs, outside CI)
+# The ring and shifter windows follow vdd, which does not tell ff at 1.62 V from ss, so
+# that crossing gets its fast window by hand.
+crossings: build
+	signoff sim benches/crossings.toml headroom startup_follower --schematic --out build/crossings/follower
+	signoff sim benches/crossings.toml ring_block lshift --corner slow_passives_low,fast_passives_high \
+	  --schematic --out build/crossings/ring
+	signoff sim benches/crossings.toml ring_block lshift --corner fast_hot_low --at vbottom=0.87 \
+	  --schematic --out build/crossings/ring_fast_low
+
+# mid-scale spread over ten fixed mismatch seeds, slow_cold, fast mode (own run)
+mismatch: build
+	signoff sim $(CONFIG) midscale --corner slow_cold --samples 10 --at slow=0 --out build/mismatch
+
+# the ring's start and the start-up row at reltol 1e-3 (the configuration's) and 1e-4 (own run)
+reltol: build
+	@mkdir -p build/reltol
+	sed 's/^options = "reltol=1e-3"$$/options = "reltol=1e-4"/' $(CONFIG) > build/reltol/nave_tally.toml
+	@grep -q 'reltol=1e-4' build/reltol/nave_tally.toml || { echo "reltol: no reltol setting to change"; exit 1; }
+	signoff sim $(CONFIG) ring_start --corner tt --out build/reltol/ring_loose
+	signoff sim build/reltol/nave_tally.toml ring_start --corner tt --out build/reltol/ring_tight
+	signoff sim $(CONFIG) startup --corner tt --at slow=0 --out build/reltol/startup_loose
+	signoff sim build/reltol/nave_tally.toml startup --corner tt --at slow=0 --out build/reltol/startup_tight
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
 NAVE-TALLY level shifter alone at the bottom of vring and 0.1 V below it
 
 * vring levels
-* The bottom follows the corner as in the ring testbench (1.10 V at slow_cold, 0.90 V at
-* fast_hot). The second level is 0.1 V lower, which gives 0.80 V at fast_hot.
-.param vbottom = {1.00 + (1.80 - vdd)*0.10/0.18}
+* The bottom follows the corner as in the ring block testbench (1.16 V at slow_cold, 0.87 V
+* at fast_hot). The second level is 0.1 V lower, which gives 0.77 V at fast_hot.
+.param vbottom = {vdd < 1.8 ? 1.005 + (1.80 - vdd)*0.155/0.18 : 1.005 - (vdd - 1.80)*0.135/0.18}
 .param below = 0
 .param vtap = {vbottom - 0.10*below}
 

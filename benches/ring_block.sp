@@ -2,10 +2,10 @@ NAVE-TALLY ring and level shifters at nine DC levels
 
 * vring window
 * The follower's input device tracks the ring's hvt PMOS, so the vring window for the fixed
-* input range moves with the corner (1.10 V at slow_cold, 0.90 V at fast_hot). vdd tells the
-* three corners apart, and the bottom is linear in it between them.
-.param vbottom = {1.00 + (1.80 - vdd)*0.10/0.18}
-.param vspan = 0.35
+* input range moves with the corner (headroom runs: 1.005 V at tt, 1.16 V at slow_cold and
+* 0.87 V at fast_hot at the bottom, 0.33 V wide). vdd tells the three corners apart.
+.param vbottom = {vdd < 1.8 ? 1.005 + (1.80 - vdd)*0.155/0.18 : 1.005 - (vdd - 1.80)*0.135/0.18}
+.param vspan = 0.33
 .param level = 0
 .param vlevel = {level < 9 ? vbottom + level*vspan/8 : vbottom + 1.05*vspan}
 

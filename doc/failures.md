@@ -15,7 +15,9 @@ best figure.
 | Start-up attempt 1: vring settled 102 ns (fast) and 359 ns (slow) after en at tt. | The start slews the Miller capacitor through about 1.65 V at M1's 80 uA. | Attempt 2. |
 | Start-up attempt 2, a 4x bias boost while en is high and run is low: vring settled 57 ns after en at tt fast, 95 ns at slow_cold fast, 252 ns at tt slow and 391 ns at slow_cold slow (startup_follower). The row startup read 8 to 14 periods, 14 at slow_cold slow (startup, whole signoff run). | The same slew. A boost of Ib1 and Ib2 alone did nothing until Vb was boosted too, and an 8x boost overshot to 1.59 V and stuck there, because Z recharges only at Ib2. | Attempt 3: the follower stays in regulation while en is low, and only the ring starts at en. An ibias-present detector in the bias powers the follower down instead of en. The row then reads 6 periods at every corner in both modes (startup), which is the logic's own latency. |
 | The loop bench read 34 deg at the top input at slow_cold fast. | The first and last stored points of a run with a start time carried a current spike of several mA in the injection ammeters. | The run goes from 580 to 1020 ns and the analysis uses 600 to 1000 ns only. |
-| M2 has -23 mV of headroom (VDS - Vdsat) at slow_cold with vring at 1.528 V at full scale + 5 % (headroom, own run). Still open. | The hvt M1 is in weak inversion and its VSG rises 155 mV from tt to slow_cold, against the 100 mV in the plan. | None yet. A wider M2, or less VSG tracking in M1, are the candidates. |
+| M2 had -23 mV of headroom (VDS - Vdsat) at slow_cold with vring at 1.528 V at full scale + 5 % (headroom, own run, first landing). | The hvt M1 is in weak inversion and its VSG rises 155 mV from tt to slow_cold, against the 100 mV in the plan, so M2 was left with 92 mV across it. | Widening the lvt M2 to 800/1 um gave +7 mV, and a standard-Vt M2 of 400/0.5 um +10 mV and of 800/0.5 um +28 mV, because M2 sits near its weak-inversion floor of Vdsat. The fix is a standard-Vt M2 of 1200/0.5 um together with the top of the input range lowered from 0.360 to 0.340 V, which takes vring at slow_cold down to 1.507 V at full scale + 5 %. M2 now has 57 mV at slow_cold in fast mode (headroom, schematic). The standard threshold also gives the Ib2 source 560 mV or more at fast_hot, where the lvt device left it 103 mV. |
+| The headroom testbench read 10 mV low on vring at the top in slow mode. | Its 80 ns levels were too short for slow mode's loop, which crosses over near 5 MHz. | Levels of 320 ns in slow mode. |
+| The loop margin was 48.4 deg at fast_hot in fast mode, under the 52 deg aimed at for the drawn follower. | The second pole at vring sits near 60 MHz, and the loop crossed over at 21 MHz. | A 1.8 kohm RZ alone gave 52.1 deg, and a third decoupling unit made it worse (46.4 deg), because it lowers the output pole. A third Miller unit (5.4 pF) moves the crossover to 17 MHz and gives 57.6 deg (loop, schematic, fast_hot, fast mode, with the 1200/0.5 um M2). |
 
 ## Ring and level shifters
 
