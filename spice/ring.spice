@@ -43,18 +43,4 @@ xhold8 tap8 vssa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xhold9 tap9 vssa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold10 tap10 vssa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tap wire and junction
-* Estimate, to be removed once the row is drawn: 1.5 fF of wire and 1.0 fF of inv_2 drain
-* junction, which the kit's cell netlists leave out.
-cwire0 tap0 vssa 2.5f
-cwire1 tap1 vssa 2.5f
-cwire2 tap2 vssa 2.5f
-cwire3 tap3 vssa 2.5f
-cwire4 tap4 vssa 2.5f
-cwire5 tap5 vssa 2.5f
-cwire6 tap6 vssa 2.5f
-cwire7 tap7 vssa 2.5f
-cwire8 tap8 vssa 2.5f
-cwire9 tap9 vssa 2.5f
-cwire10 tap10 vssa 2.5f
 .ends ring
