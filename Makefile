@@ -5,7 +5,7 @@ LEAVES := bias fvf lshift
 CONFIG := signoff/nave_tally.toml
 .DEFAULT_GOAL := all
 
-.PHONY: all build netlists layout test tests signoff pending headroom clean
+.PHONY: all build netlists layout layout-png test tests signoff pending headroom clean
 
 include rtl/cosim.mk
 
@@ -37,6 +37,12 @@ build/gds/%.gds: layout/%.tcl
 	  || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -20 build/gds/$*.magic.log; exit 1; }
 
+# layout pictures for the docs
+PYTHON_EXE ?= python3
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(DRAWN)
+
 # own tests, then the sign-off run whose last line is the verdict
 test: build tests signoff
 
@@ -44,8 +50,11 @@ tests: build
 	tclsh tests/run.tcl
 	tests/cosim_check.sh
 
+# every configuration in signoff/, the converter's first
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build
-	@status=0; signoff run $(CONFIG) -j $$(nproc) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $$(nproc) || status=$$?; done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
