@@ -65,14 +65,15 @@ headroom: build
 	signoff sim $(CONFIG) headroom --corner slow_cold,fast_hot --schematic
 
 # each block's shortest testbench at the corner crossings (own runs, outside CI)
-# The ring and shifter windows follow vdd, which does not tell ff at 1.62 V from ss, so
+# The follower runs on its schematic and the ring on its extracted layout. The ring and
+# shifter windows follow vdd, which does not tell ff at 1.62 V from ss, so
 # that crossing gets its fast window by hand.
 crossings: build
 	signoff sim benches/crossings.toml headroom startup_follower --schematic --out build/crossings/follower
 	signoff sim benches/crossings.toml ring_block lshift --corner slow_passives_low,fast_passives_high \
-	  --schematic --out build/crossings/ring
-	signoff sim benches/crossings.toml ring_block lshift --corner fast_hot_low --at vbottom=0.87 \
-	  --schematic --out build/crossings/ring_fast_low
+	  --out build/crossings/ring
+	signoff sim benches/crossings.toml ring_block lshift --corner fast_hot_low --at window=0.86 \
+	  --out build/crossings/ring_fast_low
 
 # mid-scale spread over ten fixed mismatch seeds, slow_cold, fast mode (own run)
 mismatch: build

@@ -1,9 +1,12 @@
 NAVE-TALLY level shifter alone at the bottom of vring and 0.1 V below it
 
 * vring levels
-* The bottom follows the corner as in the ring block testbench (1.16 V at slow_cold, 0.87 V
-* at fast_hot). The second level is 0.1 V lower, which gives 0.77 V at fast_hot.
-.param vbottom = {vdd < 1.8 ? 1.005 + (1.80 - vdd)*0.155/0.18 : 1.005 - (vdd - 1.80)*0.135/0.18}
+* The bottom follows the corner as in the ring block testbench (1.152 V at slow_cold, 0.859 V
+* at fast_hot). The second level is 0.1 V lower, which gives 0.759 V at fast_hot.
+* A crossing where vdd does not tell the corner (ff at 1.62 V) sets its bottom in window.
+.param window = 0
+.param wanted = {window}
+.param vbottom = {wanted > 0 ? wanted : (vdd < 1.8 ? 0.996 + (1.80 - vdd)*0.156/0.18 : 0.996 - (vdd - 1.80)*0.137/0.18)}
 .param below = 0
 .param vtap = {vbottom - 0.10*below}
 
@@ -16,14 +19,15 @@ redge edgesource edge 100
 
 * ring section
 * Taps a and b carry the ring's own load: the next stage, two shifter gates, a dummy hold
-* drain and the wire estimate.
+* drain, the drawn ring's tap wiring (3.45 to 3.59 fF extracted) and an estimated 1.0 fF of
+* inv_2 drain junction, which the kit's cell netlist leaves out.
 xfirst edge 0 0 vring vring tapa sky130_fd_sc_hd__inv_2
 xsecond tapa 0 0 vring vring tapb sky130_fd_sc_hd__inv_2
 xthird tapb 0 0 vring vring tapc sky130_fd_sc_hd__inv_2
 xholda tapa 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdb tapb 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cwirea tapa 0 2.5f
-cwireb tapb 0 2.5f
+cwirea tapa 0 4.6f
+cwireb tapb 0 4.6f
 
 * shifters
 xdut vdda 0 tapa tapb ck lshift
