@@ -154,3 +154,67 @@ change alone.
      - The standby current is stated, and ibias removal is named as the only
        power-down.
      - Stated in doc/design.md; no row binds standby power.
+
+
+Repairs after the first landing
+-------------------------------
+
+These were found by reading the netlists and running the testbenches at one corner after
+the first landing. Figures are from the runs named in doc/design.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At slow_cold in fast mode, vring sat at 1.528 V at full scale + 5 %, so M2 had
+       92 mV across it and -23 mV of VDS - Vdsat.
+     - serious
+     - Standard-Vt M2 of 1200/0.5 um, and the input range moved from 0.010 to 0.360 V
+       to 0.000 to 0.340 V. This changes the pin table, so the change was reviewed
+       (V1 to V4 below).
+     - Project row follower_headroom (``headroom`` testbench, at least 50 mV, both
+       modes, every corner). Supply rejection from the ``supply`` own run.
+   * - F2
+     - The loop margin was 48.4 deg at fast_hot in fast mode on the schematic, and the
+       drawn follower adds wiring on Z and vring.
+     - moderate
+     - A third Miller unit (5.4 pF). A larger RZ and more decoupling were tried and
+       rejected (doc/failures.md).
+     - ``loop`` testbench with the extracted follower, row loop_pm.
+   * - F3
+     - The noise testbench summed a list of named devices, so a device added to bias or
+       fvf was left out. Its operating point held the ring.
+     - moderate
+     - scripts/noise.tcl sums every contribution under the bias and follower instances
+       from the written noise plot. A second .noise loads vring with a kit resistor
+       drawing the ring's mean mid-scale current, and the larger estimate is printed.
+     - ``noise`` testbench (row noise) and tests/test_noise.tcl.
+   * - F4
+     - The loop testbench's phase-margin arithmetic and the noise sums had no
+       known-answer tests.
+     - moderate
+     - The margin arithmetic moved to scripts/loop.tcl, which the testbench and the
+       tests share.
+     - tests/test_loop.tcl (two-pole loops of known margin with the worse margin at
+       either end, a loop with no crossing, garbled and missing inputs) and
+       tests/test_noise.tcl.
+   * - F5
+     - bias.sch, fvf.sch and lshift.sch were grids of devices joined by net labels, so
+       the loop and the mirrors could not be seen.
+     - minor
+     - Redrawn with wires, supplies at the top and bottom and signal flow from left to
+       right.
+     - The netlists written from the new sheets are byte-identical to the ones before.
+   * - F6
+     - Two review runs were missing: the ring's start time at two reltol values (R5),
+       and the tap capacitance behind R1's sweep.
+     - minor
+     - ``make reltol`` runs the ring's start and the start-up testbench at 1e-3 and
+       1e-4. The drawn ring's tap wiring is read from its extraction.
+     - ``make reltol`` and the ``ring`` configuration's extraction (doc/design.md).

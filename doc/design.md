@@ -9,8 +9,9 @@ Conversion Using Standard Cells", Section II). The ring's tuning curve bows, so 
 degree-4 polynomial, fitted per part from a DC sweep, maps raw onto a straight line
 (the same paper, Section III).
 
-All figures below name the run that made them. They are schematic figures unless they
-say otherwise, because nothing is drawn yet.
+All figures below name the run that made them, and say whether they come from the
+schematic or from the extracted layout. The ring with its level shifters and the
+follower are drawn; the bias stays a schematic.
 
 ## Converter pins
 
@@ -20,7 +21,7 @@ the logic.
 
 | Pin | Direction | Function |
 |---|---|---|
-| vin | input | 0.010 to 0.360 V full scale, from 1 kohm |
+| vin | input | 0.000 to 0.340 V full scale, from 1 kohm |
 | ibias | input | 40 uA from the bench. Bias and follower run while it flows; removing it is the power-down |
 | en | input | high starts conversion, at least 700 ns after ibias starts to flow; low stops the ring |
 | slow | input | 1 selects slow mode (25 MS/s), changed only while en is low |
@@ -39,7 +40,7 @@ testbench can open the loop by instancing the blocks itself.
 | Pin | Direction | Function |
 |---|---|---|
 | vdda, vssa | supply | analog supply, 1.62 to 1.98 V |
-| vin | input | analog input, 0.010 to 0.360 V full scale, from 1 kohm |
+| vin | input | analog input, 0.000 to 0.340 V full scale, from 1 kohm |
 | ibias | input | 40 uA from the bench into an NMOS diode |
 | slow | input | 1 selects slow mode, changed only while en is low |
 | run | input | from the logic, two clk edges after en; low holds tap 0 low |
@@ -66,17 +67,40 @@ only power-down.
 The follower is a PMOS flipped-voltage follower folded through an NMOS cascode. M1
 (pfet_01v8_hvt, four segments of 200/0.5 um, body at its source) senses vring at its
 source with vin at its gate, and its drain current (Ib1 - Ib2 = 80 uA) folds through M3
-(20/0.5 um, gate Vb) into Z, which drives the low-threshold pass device M2 (four
-100/1 um). So vring = vin + VSG1, with VSG1 near 0.99 V at tt (headroom, schematic), and the input range of
-0.010 to 0.360 V puts vring at 1.00 to 1.35 V at tt. M1's threshold flavour tracks the
-ring's PMOS, so vring moves up at slow_cold and down at fast_hot for the same input.
-Slow mode cuts three of M1's segments at their drains together with three quarters of
-the bias, so VSG1 and the ring's range hold.
+(20/0.5 um, gate Vb) into Z, which drives the pass device M2 (pfet_01v8, four 300/0.5 um).
+So vring = vin + VSG1, with VSG1 near 1.0 V at tt, and the input range of 0.000 to
+0.340 V puts vring at 0.996 to 1.334 V at tt. M1's threshold flavour tracks the ring's
+PMOS, so vring moves up at slow_cold and down at fast_hot for the same input. Slow mode
+cuts three of M1's segments at their drains together with three quarters of the bias, so
+VSG1 and the ring's range hold.
 
-A 3.6 pF Miller capacitor from Z to vring, with a 1.2 kohm res_high_po_0p69 in series
-against the right-half-plane zero, compensates the loop, and 4.2 pF of MIM decouples
-vring. The loop crosses over at 21 to 26 MHz in fast mode and 6 to 8 MHz in slow mode (loop,
-schematic, every corner).
+| Corner | vring at 0 V | vring at 0.340 V | vring at full scale + 5 % |
+|---|---|---|---|
+| tt | 0.996 V | 1.334 V | 1.351 V |
+| slow_cold | 1.152 V | 1.490 V | 1.507 V |
+| fast_hot | 0.859 V | 1.197 V | 1.213 V |
+
+The table comes from the headroom testbench (schematic follower, fast mode); slow mode
+lies within 1 mV of it.
+
+The range was first 0.010 to 0.360 V, which left M2 with 92 mV across it at slow_cold at
+full scale + 5 %, below its Vdsat. M2 sits near its weak-inversion floor of Vdsat there,
+so width alone bought little (doc/failures.md). The standard threshold of M2 also keeps Z
+far enough below vdda at fast_hot for the Ib2 source. The top of the range therefore came
+down by 20 mV, and the bottom by 10 mV so that the drawn ring still spans 60 edges at
+fast_hot. The project row follower_headroom holds the least VDS - Vdsat of M1, M2, M3 and
+the mirror outputs, from the bottom input to full scale + 5 %, at 50 mV or more at every
+corner in both modes. M2 is the device that sets it, with 57 mV at slow_cold in fast mode
+(headroom, schematic).
+
+A 5.4 pF Miller capacitor (three MIM units) from Z to vring, with a 1.2 kohm
+res_high_po_0p69 in series against the right-half-plane zero, compensates the loop, and
+4.2 pF of MIM decouples vring. Adding decoupling lowers the output pole and costs margin,
+so the margin came from the Miller capacitor. LOOP_FIGURES
+
+The follower rejects ripple on vdda by 27.9 dB at 1 MHz at tt and slow_cold and by
+28.2 dB at fast_hot, with the ring running at full scale + 5 % in fast mode (supply own
+run, schematic follower, extracted ring).
 
 The follower stays in regulation while en is low, loaded by the held ring, whose hold
 device fights the inverter driving tap 0 and draws 66 to 137 uA from vring (ring_block, schematic). At en only
@@ -93,14 +117,15 @@ en low is not a low-power state. At run, vring rises by up to 14 mV and is back 
 ### Ring
 
 Eleven sky130_fd_sc_hd__inv_2 stages run from vring. We chose inv_2 over inv_1 for the
-span: the ring testbench gives 78 edges per fast sample at tt, 80 at slow_cold and 74
-at fast_hot (ring, schematic, in the CI check of the README), against the specification's 32 and our target of 60. A kit NMOS holds
-tap 0 low until run rises, and ten identical NMOS with their gates at vssa sit on the
-other taps so that every tap carries the same load. Without the hold, a symmetric ring
-started from 0 V would leave its metastable point only through rounding error. Each tap
-also carries a 2.5 fF capacitor, which estimates the wire and the inverter's drain
-junction that the kit's cell netlists leave out. It will be removed once the row is
-drawn and extracted.
+span. A kit NMOS holds tap 0 low until run rises, and ten identical NMOS with their
+gates at vssa sit on the other taps so that every tap carries the same load. Without
+the hold, a symmetric ring started from 0 V would leave its metastable point only
+through rounding error. The start does not move with the solver's tolerance: the first
+tap clock edge comes 3.125 ns after run at both reltol 1e-3 and 1e-4, and the start-up
+testbench reads 6 periods at both (``make reltol``, tt, extracted ring, schematic
+follower).
+
+RING_FIGURES
 
 ### Level shifters
 
@@ -115,9 +140,13 @@ edges at mid-scale as 0.82 of an even spacing at tt, 0.89 at slow_cold and 0.85 
 fast_hot (ring, schematic).
 
 The pull-downs are low-threshold devices and the latch PMOS are hvt, so the shifter
-still flips at fast_hot with vring at 0.80 V, below the 0.90 V bottom of that corner's
-range. It keeps the gate load per tap near 1.8 fF. The two pull-downs differ in width
-(0.74 and 0.94 um) to even out the rising and falling clock delays at slow_cold.
+still flips at fast_hot with its taps at 0.80 V, 60 mV below the bottom of that
+corner's range. At 0.76 V it flips at ff with 1.62 V and 85 C, but not at fast_hot nor
+with the passives high (lshift, own runs). It keeps the gate load per tap near 1.8 fF.
+The two pull-downs differ in width (0.74 and 0.94 um) to even out the rising and
+falling clock delays at slow_cold. The shifter keeps its schematic for its own
+testbench, whose taps carry the drawn ring's extracted wiring and an estimated 1.0 fF of
+inv_2 drain junction.
 
 ## Logic
 
