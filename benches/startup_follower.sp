@@ -6,7 +6,7 @@ NAVE-TALLY follower power-up from ibias, run, and power-down
 * ibias flows from tbias and is removed at tdown. The held cores get run at trun,
 * after their power-up. The joint cores get run two clk edges after tbias, as if en
 * had risen with ibias, and lose it again at trun to save simulation time.
-.param tbias=10n tpower={slow > 0.5 ? 900n : 400n}
+.param tbias=10n tpower={slow > 0.5 ? 1400n : 400n}
 .param trun={tbias + tpower} tjoint={tbias + 1.5*period + 300p}
 .param tdown={trun + 8*period} tstop={tdown + 200n}
 

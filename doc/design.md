@@ -23,7 +23,7 @@ the logic.
 |---|---|---|
 | vin | input | 0.000 to 0.340 V full scale, from 1 kohm |
 | ibias | input | 40 uA from the bench. Bias and follower run while it flows; removing it is the power-down |
-| en | input | high starts conversion, at least 700 ns after ibias starts to flow; low stops the ring |
+| en | input | high starts conversion, at least 1.3 us after ibias starts to flow; low stops the ring |
 | slow | input | 1 selects slow mode (25 MS/s), changed only while en is low |
 | clk | input | sample clock at Fs |
 | rst_n | input | asynchronous reset of the logic, released before en rises |
@@ -108,7 +108,9 @@ the ring starts, and the follower answers the ring's load step. Starting the fol
 itself from en was tried twice and missed the start-up row (doc/failures.md), because
 its start slews the Miller capacitor through about 1.65 V at M1's current. The
 follower's own start from ibias therefore has to be over before en rises: en must
-follow ibias by at least 700 ns, set by slow_cold in slow mode (startup_follower).
+follow ibias by at least 1.3 us, set by slow_cold in slow mode, where vring settles
+993 ns after ibias starts (startup_follower, schematic follower, extracted ring). The
+larger Miller capacitor lengthened this from 700 ns in the first landing.
 While the ring is held, vring overshoots by at most 13 mV at power-up. With ibias
 flowing and en low, the core draws 0.15 to 0.24 mA (startup_follower, every corner), so
 en low is not a low-power state. At run, vring rises by up to 14 mV and is back within
