@@ -3,6 +3,7 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias fvf lshift
 CONFIG := signoff/nave_tally.toml
+DRAWN_CONFIGS := signoff/fvf.toml
 .DEFAULT_GOAL := all
 
 .PHONY: all build netlists layout test tests signoff pending headroom clean
@@ -45,7 +46,8 @@ tests: build
 	tests/cosim_check.sh
 
 signoff: build
-	@status=0; signoff run $(CONFIG) -j $$(nproc) || status=$$?; \
+	@status=0; for config in $(DRAWN_CONFIGS) $(CONFIG); do \
+	  signoff run $$config -j $$(nproc) || status=$$?; done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
