@@ -6,7 +6,7 @@ CONFIG := signoff/nave_tally.toml
 DRAWN_CONFIGS := signoff/fvf.toml
 .DEFAULT_GOAL := all
 
-.PHONY: all build netlists layout test tests signoff pending headroom clean
+.PHONY: all build netlists layout extracted test tests signoff pending headroom clean
 
 include rtl/cosim.mk
 
@@ -14,7 +14,7 @@ include rtl/cosim.mk
 all: build
 	signoff sim $(CONFIG) tone --corner tt
 
-build: netlists cosim layout
+build: netlists cosim layout extracted
 
 # leaf schematics
 netlists: $(LEAVES:%=build/xschem/%.spice)
@@ -37,6 +37,14 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 \
 	  || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -20 build/gds/$*.magic.log; exit 1; }
+
+# The level above simulates the follower with each group of parallel fingers as one
+# instance. Finger by finger, the loop testbench ran past its 20 minutes.
+extracted: build/extracted/fvf_fingers.spice
+
+build/extracted/fvf_fingers.spice: build/gds/fvf.gds build/xschem/fvf.spice scripts/fingers.tcl signoff/fvf.toml
+	signoff extract signoff/fvf.toml fvf
+	tclsh scripts/fingers.tcl build/extracted/fvf.spice build/xschem/fvf.spice $@
 
 # own tests, then the sign-off run whose last line is the verdict
 test: build tests signoff
