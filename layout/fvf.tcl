@@ -112,9 +112,9 @@ proc strap {x y1 y2 heights} {
 }
 
 # MIM array: decoupling CO1 CO2, Miller units CC1 to CC3
-set top 35.7
+set mim_top 35.7
 foreach {name x w l} {co1 18 30 35 co2 51 30 35 cc1 84 30 30 cc2 117 30 30 cc3 150 30 30} {
-    device $name cap_mim_m3_1 $x [expr {$top - $l / 2.0 - 0.2}] w $w l $l lmax 35
+    device $name cap_mim_m3_1 $x [expr {$mim_top - $l / 2.0 - 0.2}] w $w l $l lmax 35
 }
 
 # force bar over the array
@@ -151,20 +151,20 @@ tap n 2.6 51.0 66.55
 tap n 55.3 64.4 66.55
 
 # M2: four rows of 60 fingers, sources to the upper bus, drains to the lower
-set pass 27.0
-set rows {46.0 51.64 57.28 62.92}
+set m2_x 27.0
+set m2_rows {46.0 51.64 57.28 62.92}
 set spans {}
 for {set k 0} {$k <= 60} {incr k} {
     lappend spans [expr {$k % 2 ? {-2.05 -0.45} : {0.45 2.05}}]
 }
-foreach y $rows row {0 1 2 3} {
-    array m2_$row pfet_01v8 $pass $y 0.5 60 0.79 $spans
+foreach y $m2_rows row {0 1 2 3} {
+    array m2_$row pfet_01v8 $m2_x $y 0.5 60 0.79 $spans
     rect metal2 3.1 [expr {$y + 0.3}] 50.9 [expr {$y + 2.2}]
     rect metal2 3.1 [expr {$y - 2.2}] 50.9 [expr {$y - 0.3}]
 }
 
 # M2 gate straps, shared by neighbouring rows, and the Z bar
-foreach y [list 43.18 {*}[lmap y $rows {expr {$y + 2.82}}]] {
+foreach y [list 43.18 {*}[lmap y $m2_rows {expr {$y + 2.82}}]] {
     horizontal metal1 $y 3.465 51.6 0.23
 }
 vertical metal1 51.35 43.065 65.855 0.5
@@ -176,13 +176,13 @@ rect nwell 2.2 42.1 51.4 67.0
 
 # M2 straps: vdda up to the rail, force down to the force bar
 foreach dx {-18 -6 6 18} {
-    set x [expr {$pass + $dx}]
-    strap $x 46.2 67.6 [lmap y $rows {expr {$y + 1.25}}]
+    set x [expr {$m2_x + $dx}]
+    strap $x 46.2 67.6 [lmap y $m2_rows {expr {$y + 1.25}}]
     via 2 $x 66.85 1.2 1.2
 }
 foreach dx {-12 0 12} {
-    set x [expr {$pass + $dx}]
-    strap $x 36.9 61.9 [lmap y $rows {expr {$y - 1.25}}]
+    set x [expr {$m2_x + $dx}]
+    strap $x 36.9 61.9 [lmap y $m2_rows {expr {$y - 1.25}}]
     via 3 $x 37.6 1.2 0.9
 }
 
@@ -192,8 +192,8 @@ horizontal metal4 64.5 53.9 93.4 1.0
 vertical metal4 54.4 64.0 67.6 1.0
 
 # M1: two rows of 84 fingers in units D C B A A B C D, two dummies at each end
-set input 128.0
-set rows {54.0 59.64}
+set m1_x 128.0
+set m1_rows {54.0 59.64}
 set units {D C B A A B C D}
 set bands {A -2.0 B -1.0 S 0.0 C 1.0 D 2.0}
 set spans {}
@@ -206,18 +206,18 @@ for {set k 0} {$k <= 84} {incr k} {
     set band [dict get $bands $net]
     lappend spans [list [expr {$band - 0.2}] [expr {$band + 0.2}]]
 }
-foreach y $rows row {0 1} {
-    array m1_$row pfet_01v8_hvt $input $y 0.5 84 0.79 $spans
+foreach y $m1_rows row {0 1} {
+    array m1_$row pfet_01v8_hvt $m1_x $y 0.5 84 0.79 $spans
     foreach {net band} $bands {
-        horizontal metal2 [expr {$y + $band}] 86.5 [expr {[strip $input 84 0.79 84] + 0.2}] 0.7
+        horizontal metal2 [expr {$y + $band}] 86.5 [expr {[strip $m1_x 84 0.79 84] + 0.2}] 0.7
     }
 }
 
 # M1 gate straps on vin, dummy gates on sense
-set first [expr {[gate $input 84 0.79 2] - 0.23}]
-set last [expr {[gate $input 84 0.79 81] + 0.23}]
-set dummies [list [expr {[gate $input 84 0.79 0] - 0.23}] [expr {[gate $input 84 0.79 1] + 0.23}] \
-                  [expr {[gate $input 84 0.79 82] - 0.23}] [expr {[gate $input 84 0.79 83] + 0.23}]]
+set first [expr {[gate $m1_x 84 0.79 2] - 0.23}]
+set last [expr {[gate $m1_x 84 0.79 81] + 0.23}]
+set dummies [list [expr {[gate $m1_x 84 0.79 0] - 0.23}] [expr {[gate $m1_x 84 0.79 1] + 0.23}] \
+                  [expr {[gate $m1_x 84 0.79 82] - 0.23}] [expr {[gate $m1_x 84 0.79 83] + 0.23}]]
 foreach y {51.18 56.82 62.46} {
     horizontal metal1 $y $first $last 0.23
     foreach {x1 x2} $dummies {
@@ -229,7 +229,7 @@ foreach y {51.18 56.82 62.46} {
     horizontal metal2 $y [expr {$last - 0.5}] 163.4
     via 2 163.0 $y
 }
-foreach x [list [strip $input 84 0.79 1] [strip $input 84 0.79 83]] {
+foreach x [list [strip $m1_x 84 0.79 1] [strip $m1_x 84 0.79 83]] {
     rect metal1 [expr {$x - 0.115}] 51.2 [expr {$x + 0.115}] 51.5
     rect metal1 [expr {$x - 0.115}] 56.5 [expr {$x + 0.115}] 57.14
     rect metal1 [expr {$x - 0.115}] 62.14 [expr {$x + 0.115}] 62.44
@@ -237,8 +237,8 @@ foreach x [list [strip $input 84 0.79 1] [strip $input 84 0.79 83]] {
 vertical metal3 163.0 50.9 67.6 0.8
 
 # M1 well and its sense taps, tied to the dummy straps
-set left [expr {[strip $input 84 0.79 0] - 0.2}]
-set right [expr {[strip $input 84 0.79 84] + 0.2}]
+set left [expr {[strip $m1_x 84 0.79 0] - 0.2}]
+set right [expr {[strip $m1_x 84 0.79 84] + 0.2}]
 tap n $left $right 50.55
 tap n $left $right 63.09
 foreach {x1 x2} $dummies {
@@ -250,18 +250,18 @@ rect nwell [expr {$left - 0.4}] 50.1 [expr {$right + 0.4}] 63.55
 # M1 drain and sense bars at the left end
 foreach {net x bottom} {D 87.0 50.6 C 88.5 49.8 B 90.0 49.0 A 91.5 48.2 S 93.0 53.6} {
     set band [dict get $bands $net]
-    set end [expr {$net eq "S" ? 65.0 : [lindex $rows 1] + $band + 0.35}]
+    set end [expr {$net eq "S" ? 65.0 : [lindex $m1_rows 1] + $band + 0.35}]
     vertical metal3 $x $bottom $end 0.8
-    foreach y $rows {
+    foreach y $m1_rows {
         via 2 $x [expr {$y + $band}] 0.6 0.4
     }
 }
 via 3 93.0 64.5 0.6 0.6
 
 # switches MS1A to MS1D, gate pads joined around the left side
-set base 44.5
+set nfet_y 44.5
 foreach name {ms1a ms1b ms1c ms1d} x {65.0 68.0 71.0 74.0} {
-    array $name nfet_01v8 $x $base 0.15 2 0.48 {{0.5 2.1} {-2.2 -0.5} {0.5 2.1}}
+    array $name nfet_01v8 $x $nfet_y 0.15 2 0.48 {{0.5 2.1} {-2.2 -0.5} {0.5 2.1}}
     rect metal1 [expr {$x - 1.0}] 41.61 [expr {$x - 0.76}] 48.0
     rect metal1 [expr {$x - 1.0}] 41.61 [expr {$x - 0.095}] 41.84
     rect metal1 [expr {$x - 1.0}] 47.16 [expr {$x + 0.385}] 47.39
@@ -271,22 +271,22 @@ horizontal metal1 47.275 68.0 74.385 0.23
 horizontal metal2 45.7 63.5 80.3 2.2
 
 # M3 cascode
-array m3 nfet_01v8 78.5 $base 0.5 4 0.79 {{0.5 2.1} {-2.2 -0.5} {0.5 2.1} {-2.2 -0.5} {0.5 2.1}}
+array m3 nfet_01v8 78.5 $nfet_y 0.5 4 0.79 {{0.5 2.1} {-2.2 -0.5} {0.5 2.1} {-2.2 -0.5} {0.5 2.1}}
 rect metal2 77.5 42.1 79.5 44.2
 horizontal metal1 41.725 77.085 80.8 0.23
 horizontal metal1 47.275 77.085 80.8 0.23
 vertical metal1 80.65 41.61 48.0 0.3
 
 # RZ between Z and zc
-device rz res_high_po_0p69 83.0 $base l 1.6 guard 0
+device rz res_high_po_0p69 83.0 $nfet_y l 1.6 guard 0
 stack 83.0 42.6 1 4
 vertical metal5 83.0 2.8 43.4 1.6
 
 # MPD and the nfets of the mode and power-down inverters, sources down to vssa
 # The unused gate pads are widened to meet the metal1 minimum area.
 foreach name {mpd mis mio} x {56.5 59.0 61.5} w {4 1 1} {
-    mos $name nfet_01v8 $x $base $w 0.15 1
-    rect metal1 [expr {$x - 0.145}] [expr {$base - $w / 2.0 - 0.49}] [expr {$x + 0.145}] [expr {$base - $w / 2.0 - 0.16}]
+    mos $name nfet_01v8 $x $nfet_y $w 0.15 1
+    rect metal1 [expr {$x - 0.145}] [expr {$nfet_y - $w / 2.0 - 0.49}] [expr {$x + 0.145}] [expr {$nfet_y - $w / 2.0 - 0.16}]
     set source [expr {$x - 0.22}]
     strip_via $source 44.25 44.75
     vertical metal2 $source 39.0 44.8 0.26
