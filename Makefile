@@ -5,7 +5,7 @@ LEAVES := bias fvf lshift
 CONFIG := signoff/nave_tally.toml
 .DEFAULT_GOAL := all
 
-.PHONY: all build netlists layout layout-png test tests signoff pending headroom crossings mismatch reltol clean
+.PHONY: all build netlists layout layout-png extracted test tests signoff pending headroom crossings mismatch reltol clean
 
 include rtl/cosim.mk
 
@@ -13,7 +13,7 @@ include rtl/cosim.mk
 all: build
 	signoff sim $(CONFIG) tone --corner tt
 
-build: netlists cosim layout
+build: netlists cosim layout extracted
 
 # leaf schematics
 netlists: $(LEAVES:%=build/xschem/%.spice)
@@ -43,6 +43,14 @@ PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(DRAWN)
 
+# The level above simulates the follower with each group of parallel fingers as one
+# instance. Finger by finger, the loop testbench ran past its 20 minutes.
+extracted: build/extracted/fvf_fingers.spice
+
+build/extracted/fvf_fingers.spice: build/gds/fvf.gds build/xschem/fvf.spice scripts/fingers.tcl signoff/fvf.toml
+	signoff extract signoff/fvf.toml fvf
+	tclsh scripts/fingers.tcl build/extracted/fvf.spice build/xschem/fvf.spice $@
+
 # own tests, then the sign-off run whose last line is the verdict
 test: build tests signoff
 
@@ -65,11 +73,11 @@ headroom: build
 	signoff sim $(CONFIG) headroom --corner slow_cold,fast_hot --schematic
 
 # each block's shortest testbench at the corner crossings (own runs, outside CI)
-# The follower runs on its schematic and the ring on its extracted layout. The ring and
-# shifter windows follow vdd, which does not tell ff at 1.62 V from ss, so
+# The follower and the ring run on their extracted layouts. The ring and shifter windows
+# follow vdd, which does not tell ff at 1.62 V from ss, so
 # that crossing gets its fast window by hand.
 crossings: build
-	signoff sim benches/crossings.toml headroom startup_follower --schematic --out build/crossings/follower
+	signoff sim benches/crossings.toml headroom startup_follower --out build/crossings/follower
 	signoff sim benches/crossings.toml ring_block lshift --corner slow_passives_low,fast_passives_high \
 	  --out build/crossings/ring
 	signoff sim benches/crossings.toml ring_block lshift --corner fast_hot_low --at window=0.86 \
