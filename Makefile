@@ -80,7 +80,7 @@ crossings: build
 	signoff sim benches/crossings.toml headroom startup_follower --out build/crossings/follower
 	signoff sim benches/crossings.toml ring_block lshift --corner slow_passives_low,fast_passives_high \
 	  --out build/crossings/ring
-	signoff sim benches/crossings.toml ring_block lshift --corner fast_hot_low --at window=0.86 \
+	signoff sim benches/crossings.toml ring_block lshift --corner fast_hot_low --at window=0.863 \
 	  --out build/crossings/ring_fast_low
 
 # mid-scale spread over ten fixed mismatch seeds, slow_cold, fast mode (own run)

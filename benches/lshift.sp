@@ -1,12 +1,12 @@
 NAVE-TALLY level shifter alone at the bottom of vring and 0.1 V below it
 
 * vring levels
-* The bottom follows the corner as in the ring block testbench (1.152 V at slow_cold, 0.859 V
-* at fast_hot). The second level is 0.1 V lower, which gives 0.759 V at fast_hot.
+* The bottom follows the corner as in the ring block testbench (1.156 V at slow_cold, 0.863 V
+* at fast_hot). The second level is 0.1 V lower, which gives 0.763 V at fast_hot.
 * A crossing where vdd does not tell the corner (ff at 1.62 V) sets its bottom in window.
 .param window = 0
 .param wanted = {window}
-.param vbottom = {wanted > 0 ? wanted : (vdd < 1.8 ? 0.996 + (1.80 - vdd)*0.156/0.18 : 0.996 - (vdd - 1.80)*0.137/0.18)}
+.param vbottom = {wanted > 0 ? wanted : (vdd < 1.8 ? 1.000 + (1.80 - vdd)*0.156/0.18 : 1.000 - (vdd - 1.80)*0.137/0.18)}
 .param below = 0
 .param vtap = {vbottom - 0.10*below}
 

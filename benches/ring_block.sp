@@ -2,13 +2,13 @@ NAVE-TALLY ring and level shifters at nine DC levels
 
 * vring window
 * The follower's input device tracks the ring's hvt PMOS, so the vring window for the fixed
-* input range moves with the corner (headroom runs: 0.996 V at tt, 1.152 V at slow_cold and
-* 0.859 V at fast_hot at the bottom, 0.338 V wide). vdd tells the three corners apart.
+* input range moves with the corner (headroom runs: 1.000 V at tt, 1.156 V at slow_cold and
+* 0.863 V at fast_hot at the bottom, 0.334 V wide). vdd tells the three corners apart.
 * A crossing where vdd does not tell the corner (ff at 1.62 V) sets its bottom in window.
 .param window = 0
 .param wanted = {window}
-.param vbottom = {wanted > 0 ? wanted : (vdd < 1.8 ? 0.996 + (1.80 - vdd)*0.156/0.18 : 0.996 - (vdd - 1.80)*0.137/0.18)}
-.param vspan = 0.338
+.param vbottom = {wanted > 0 ? wanted : (vdd < 1.8 ? 1.000 + (1.80 - vdd)*0.156/0.18 : 1.000 - (vdd - 1.80)*0.137/0.18)}
+.param vspan = 0.334
 .param level = 0
 .param vlevel = {level < 9 ? vbottom + level*vspan/8 : vbottom + 1.05*vspan}
 

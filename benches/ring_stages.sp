@@ -1,9 +1,9 @@
 NAVE-TALLY ring alone: delay of each stage at mid-scale
 
 * mid-scale vring
-* The ring runs at 1.165 V at tt, 1.321 V at slow_cold and 1.028 V at fast_hot (headroom
+* The ring runs at 1.167 V at tt, 1.323 V at slow_cold and 1.030 V at fast_hot (headroom
 * runs). vdd tells the corners apart, and vmid is linear in it on each side of tt.
-.param vmid = {vdd < 1.8 ? 1.165 + (1.8 - vdd)*0.156/0.18 : 1.165 - (vdd - 1.8)*0.137/0.18}
+.param vmid = {vdd < 1.8 ? 1.167 + (1.8 - vdd)*0.156/0.18 : 1.167 - (vdd - 1.8)*0.137/0.18}
 
 * supplies and run
 vdda vdda 0 {vdd}

@@ -1,8 +1,8 @@
 NAVE-TALLY ring start from its hold at mid-scale, for the reltol comparison
 
 * mid-scale vring for the corner, as in the ring block testbench
-.param vbottom = {vdd < 1.8 ? 0.996 + (1.80 - vdd)*0.156/0.18 : 0.996 - (vdd - 1.80)*0.137/0.18}
-.param vmid = {vbottom + 0.169}
+.param vbottom = {vdd < 1.8 ? 1.000 + (1.80 - vdd)*0.156/0.18 : 1.000 - (vdd - 1.80)*0.137/0.18}
+.param vmid = {vbottom + 0.167}
 
 * supplies and run
 vdda vdda 0 {vdd}

@@ -176,8 +176,8 @@ the first landing. Figures are from the runs named in doc/design.md.
        92 mV across it and -23 mV of VDS - Vdsat.
      - serious
      - Standard-Vt M2 of 1200/0.5 um, and the input range moved from 0.010 to 0.360 V
-       to 0.000 to 0.340 V. This changes the pin table, so the change was reviewed
-       (V1 to V4 below).
+       to 0.004 to 0.340 V. This changes the pin table, so the change was reviewed
+       (V1 to V3 below).
      - Project row follower_headroom (``headroom`` testbench, at least 50 mV, both
        modes, every corner). Supply rejection from the ``supply`` own run.
    * - F2
@@ -218,3 +218,52 @@ the first landing. Figures are from the runs named in doc/design.md.
      - ``make reltol`` runs the ring's start and the start-up testbench at 1e-3 and
        1e-4. The drawn ring's tap wiring is read from its extraction.
      - ``make reltol`` and the ``ring`` configuration's extraction (doc/design.md).
+
+
+Review of the follower and range change
+---------------------------------------
+
+The new pass device, the larger Miller capacitor and the moved input range (F1, F2)
+change the pin table, so the change was reviewed from the specification, the locked
+limits, the plan and the change alone, with simulations of the change's netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - In slow mode at slow_cold with vin at the bottom, the loop has 50.6 deg at
+       5.0 MHz (schematic), against 54.4 deg with the old follower and the plan's
+       55 deg budget. M2's larger gate on Z costs the margin, and the third Miller
+       unit wins back 1.5 deg. A larger RZ in both modes raises slow mode to 56 deg
+       but drops fast mode at slow_cold to 22.5 deg.
+     - moderate
+     - None yet. A second RZ section switched in only in slow mode is the candidate.
+       The row's 45 deg holds with 5.8 deg to spare on the drawn follower.
+     - ``loop`` testbench, both modes, every corner, drawn follower. Listed in
+       signoff/pending as the project's own aim of 52 deg.
+   * - V2
+     - With vin at 0.000 V, vring at tt is 0.9965 V, below the 1.0 V that the
+       specification gives for the bottom of the ring supply.
+     - minor
+     - The range starts at 0.004 V, which puts vring at 1.000 V at tt and costs the
+       drawn ring about 0.6 edge of span at fast_hot.
+     - ``headroom`` testbench (vring at each level) and the ``ring`` testbench.
+   * - V3
+     - In slow mode at slow_cold, vring takes 993 ns to settle after ibias starts,
+       against 565 ns with the old follower, while startup_follower allowed 900 ns, so
+       its held-ring figures were taken on a rising supply.
+     - minor
+     - startup_follower allows 1.4 us in slow mode, and the pin table asks en to follow
+       ibias by at least 1.3 us.
+     - ``startup_follower`` own run at slow_cold in slow mode.
+
+What held up in that review: M2's headroom (56.7 mV at slow_cold in fast mode, 62.2 mV in
+slow mode), every other headroom figure (142 mV or more), the fast-mode loop margins
+(57.6 deg or more), noise, the start-up row at slow_cold in slow mode (6 periods) and the
+drawn ring's span at fast_hot (60.7 edges with the range starting at 0.000 V).

@@ -9,8 +9,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAYER_COLOURS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 WIDTH = 1600
 
-# drawing layers only: wells, diffusion, poly, contacts and metals up to met2
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)}
+# drawing layers only: wells, diffusion, poly, contacts, metals up to met3 and the MIM plate
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20),
+         (69, 44), (70, 20), (89, 44)}
 
 
 def render(name):

@@ -56,15 +56,21 @@ listed in signoff/pending.
 ## Use
 
 The project needs the sign-off command `signoff`, which is installed on this machine
-with ngspice 45, xschem, Verilator, Icarus Verilog and the SKY130 PDK under $PDK_ROOT.
+with ngspice 45, xschem, Verilator, Icarus Verilog, Magic, netgen, KLayout
+(its Python module in $PYTHON_EXE) and the SKY130 PDK under $PDK_ROOT.
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF
 OPEN has failed only on rows listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists and the logic, then converts the typical tone on transistors and prints its SNDR |
-| `make test` | builds, runs the project's own tests and the cosim check, then `signoff run` on signoff/nave_tally.toml, and prints signoff/pending |
+| `make` | builds the netlists, the layouts and the logic, then converts the typical tone on transistors and prints its SNDR |
+| `make test` | builds, runs the project's own tests and the cosim check, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws the follower and the ring in Magic (build/gds) |
+| `make layout-png` | writes doc/fvf_layout.png and doc/ring_layout.png from the GDS |
 | `make headroom` | the follower headroom sweep at slow_cold and fast_hot |
+| `make crossings` | each block's shortest testbench at the corner crossings |
+| `make mismatch` | mid-scale spread over ten fixed mismatch seeds at slow_cold in fast mode |
+| `make reltol` | the ring's start and the start-up row at reltol 1e-3 and 1e-4 |
 
 CI (`.ci/run`) installs what it needs and calls `make test`.
 
@@ -74,10 +80,11 @@ CI (`.ci/run`) installs what it needs and calls `make test`.
 | spice/ | hand-written levels above them: ring, core, logic, adc |
 | rtl/ | SystemVerilog logic and the d_cosim wrapper |
 | benches/ | ngspice testbenches, named as the figures they print |
-| scripts/ | Tcl read-back, statistics, spectrum and the correction fit |
-| tests/ | the project's own tests, their cases and the cosim check |
+| scripts/ | Tcl read-back, statistics, spectrum, loop and noise sums, the correction fit, the finger merge, and the layout pictures (KLayout) |
+| tests/ | the project's own tests, their cases, the planted faults and the cosim check |
 | flow/ | the periods at which the tap-clock counters are timed |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | Magic scripts of the drawn blocks: fvf, ring |
+| signoff/ | the sign-off configurations (converter, fvf, ring), the locked limits and the pending list |
 | doc/ | design notes, design review findings and design failures |
 
 ## Simulation time
