@@ -98,9 +98,9 @@ res_high_po_0p69 in series against the right-half-plane zero, compensates the lo
 4.2 pF of MIM decouples vring. Adding decoupling lowers the output pole and costs margin,
 so the margin came from the Miller capacitor. LOOP_FIGURES
 
-The follower rejects ripple on vdda by 27.9 dB at 1 MHz at tt and slow_cold and by
-28.2 dB at fast_hot, with the ring running at full scale + 5 % in fast mode (supply own
-run, schematic follower, extracted ring).
+The follower rejects ripple on vdda by 27.7 dB at 1 MHz at tt and slow_cold and by
+27.8 dB at fast_hot, with the ring running at full scale + 5 % in fast mode (supply own
+run, drawn follower and ring, extracted, with the range starting at 0.000 V).
 
 The follower stays in regulation while en is low, loaded by the held ring, whose hold
 device fights the inverter driving tap 0 and draws 66 to 137 uA from vring (ring_block, schematic). At en only
@@ -150,6 +150,52 @@ falling clock delays at slow_cold. The shifter keeps its schematic for its own
 testbench, whose taps carry the drawn ring's extracted wiring and an estimated 1.0 fF of
 inv_2 drain junction.
 
+## Layout
+
+The follower and the ring with its level shifters are drawn in Magic, each by one short
+script under layout/ that places the kit's device generators and standard cells
+(`make layout`). The bias stays a schematic. Every row that uses a drawn block simulates
+its extracted netlist (capacitance only), and each drawn block has a configuration of
+its own in signoff/ for DRC, LVS, extraction and one row on the block alone.
+
+| Block | Size | Area | Own row |
+|---|---|---|---|
+| ring | 34.90 x 12.14 um | 424 um2 | stage_spread: largest less smallest stage delay at mid-scale, at most 2.2 % of the mean |
+| fvf | 164.0 x 67.3 um | 11037 um2 | follower_dc_gain: vring over vin from the bottom input to the top, follower alone under a poly load of 36 uA, 0.90 to 1.00 |
+
+![ring](ring_layout.png)
+
+The ring is one folded row of eleven slots (a tap cell, the inv_2 stage and a fill) in
+slot order 0 10 1 9 2 8 3 7 4 6 5, so that every stage drives a stage two slots away.
+The two neighbour pairs (5 to 6 and 10 to 0) take a detour across the row, and every
+stage-to-stage wire is 6.26 um of metal2. Each shifter sits in a site of its own beside
+its stage, with its tap's hold or dummy NMOS and a well tap: six sites above the even
+slots and five below the odd ones, turned over. The shifter is drawn once as its own
+cell. The ring's wells sit at vring through the row's tap cells, and the shifters and
+the run driver have wells of their own on vdda. The extracted wiring on each tap is
+3.45 to 3.59 fF, of which 0.9 to 1.1 fF couples to other taps (ring configuration,
+`signoff extract`), against the 1.5 fF of wire in the schematic's old 2.5 fF estimate.
+With the inv_2 drain junction of about 1.0 fF, a tap carries about 4.5 fF besides its
+gates, inside the 4 to 12 fF that R1's sweep would have covered, so that sweep was not
+run. The extra load costs the ring about 15 % of its schematic speed. The stage delays
+at mid-scale spread by 1.7 to 1.8 % (ring configuration, every corner). Moving the
+wires 0.6 um away from the pins took the spread from 2.2 % down to that, because the
+stages at the fold ends couple more to their neighbours.
+
+![fvf](fvf_layout.png)
+
+The follower places M2 as one array of four rows of 60 fingers (upper left), and M1 as
+two rows of 84 fingers in units D C B A A B C D with two dummies at each end (upper
+right), so that M1A alone in slow mode and all four segments in fast mode share one
+centroid. The MIM units form one row below them: the two decoupling units, then the
+three Miller units beside Z with RZ next to them. Force (M2's drain) and sense (M1's
+source) leave as a Kelvin pair at the top edge, side by side, and the core joins them at
+that one point of the vring strap. Magic extracts each finger as its own device, and
+finger by finger the loop testbench ran past its 20 minutes, so the netlist that the
+rows simulate merges each group of parallel fingers into one instance (scripts/fingers.tcl,
+`make extracted`), keeping every capacitor of the extraction. The loop margin at tt is
+the same either way to 0.01 deg.
+
 ## Logic
 
 rtl/ holds the logic in synthesisable SystemVerilog, and ngspice runs it through
@@ -198,3 +244,37 @@ Each figure of the specification has a testbench under benches/, named as in the
 limits. The whole converter runs on transistors with the logic in d_cosim in tone,
 dclevels, midscale, startup and power. Codes are read back from the event data that
 ngspice writes with eprvcd, in the middle of each clock period (scripts/readback.tcl).
+
+### Corner crossings
+
+`make crossings` runs each block's shortest testbench once, outside CI, at the crossings
+that the specification's ranges allow beyond the three corners: fast and hot at the low
+supply, and the passives against the transistors. slow_cold is already the slow and
+cold crossing. The runs below used the drawn follower and ring, extracted, with the
+input range starting at 0.000 V (4 mV below today's), and the follower testbenches ran
+in fast mode.
+
+| Crossing | ff, 1.62 V, 85 C, passives low | ss, 1.62 V, -40 C, passives low | ff, 1.98 V, 85 C, passives high |
+|---|---|---|---|
+| headroom: least VDS - Vdsat (row at least 50 mV) | 157 mV | 55.6 mV (M2) | 164 mV |
+| startup_follower: vring settled after ibias | 209 ns | 251 ns | 251 ns |
+| startup_follower: vring peak at power-up | 1.196 V | 1.493 V | 1.196 V |
+| ring_block: span per fast sample | 62.2 edges | 64.9 edges | 61.7 edges |
+| ring_block: monotonic | 1 | 1 | 1 |
+| ring_block: shortest tap period at full scale + 5 % | 2.53 ns | 2.79 ns | 2.54 ns |
+| lshift: flips at the bottom of the range | yes | yes | yes |
+| lshift: flips 0.1 V below the bottom | yes (6.8 ns fall) | yes | no |
+
+Every block keeps working and meets its rows at the crossings. The shortest tap periods
+stay above the periods at which the counters are timed (1.30 ns fast, 2.00 ns slow). The
+shifter has less room below the bottom of the range with the passives high: it flips at
+0.80 V at fast_hot but not at 0.76 V (lshift, fast_hot). The ff crossing at 1.62 V has
+no window of its own in vdd, so its ring and shifter windows were set by hand.
+
+### Mismatch
+
+midscale runs three fixed mismatch seeds at every corner in both modes in CI. `make
+mismatch` ran ten seeds at slow_cold in fast mode once: the 64-sample spread about the
+mean ranged from 0.53 to 1.33 LSB (sigma 0.31 LSB) against the row's 2 LSB, and the mean
+code moved by a sigma of 0.81 LSB between seeds (drawn follower and ring, extracted, with
+the range starting at 0.000 V).

@@ -18,6 +18,9 @@ best figure.
 | M2 had -23 mV of headroom (VDS - Vdsat) at slow_cold with vring at 1.528 V at full scale + 5 % (headroom, own run, first landing). | The hvt M1 is in weak inversion and its VSG rises 155 mV from tt to slow_cold, against the 100 mV in the plan, so M2 was left with 92 mV across it. | Widening the lvt M2 to 800/1 um gave +7 mV, and a standard-Vt M2 of 400/0.5 um +10 mV and of 800/0.5 um +28 mV, because M2 sits near its weak-inversion floor of Vdsat. The fix is a standard-Vt M2 of 1200/0.5 um together with the top of the input range lowered from 0.360 to 0.340 V, which takes vring at slow_cold down to 1.507 V at full scale + 5 %. M2 now has 57 mV at slow_cold in fast mode (headroom, schematic). The standard threshold also gives the Ib2 source 560 mV or more at fast_hot, where the lvt device left it 103 mV. |
 | The headroom testbench read 10 mV low on vring at the top in slow mode. | Its 80 ns levels were too short for slow mode's loop, which crosses over near 5 MHz. | Levels of 320 ns in slow mode. |
 | The loop margin was 48.4 deg at fast_hot in fast mode, under the 52 deg aimed at for the drawn follower. | The second pole at vring sits near 60 MHz, and the loop crossed over at 21 MHz. | A 1.8 kohm RZ alone gave 52.1 deg, and a third decoupling unit made it worse (46.4 deg), because it lowers the output pole. A third Miller unit (5.4 pF) moves the crossover to 17 MHz and gives 57.6 deg (loop, schematic, fast_hot, fast mode, with the 1200/0.5 um M2). |
+| With the larger Miller capacitor, vring took 993 ns to settle after ibias at slow_cold in slow mode, against the 700 ns that the pin table allowed, and startup_follower gave it only 900 ns (review V3). Lengthening the bench's wait made it run past its 10 minutes. | The follower's power-up slews 5.4 pF instead of 3.6 pF from Z's 20 uA. | en must follow ibias by at least 1.3 us. startup_follower waits 1.4 us in slow mode and has 20 minutes. |
+| The loop margin in slow mode at slow_cold with vin at the bottom is 50.6 deg on the schematic and 50.8 deg on the drawn follower, under the 52 deg aimed at (review V1). Still open. | M2's larger gate on Z. A larger RZ in both modes raises slow mode to 56 deg but drops fast mode at slow_cold to 22.5 deg (review run). | None yet. A second RZ section switched in only in slow mode is the candidate. The row's 45 deg holds. |
+| Simulated finger by finger, the drawn follower made the loop testbench run past its 20 minutes. | Magic extracts each of the 432 fingers as its own device, and the loop testbench holds four followers. | scripts/fingers.tcl merges each group of parallel fingers into one instance and keeps every extracted capacitor. The loop margin at tt agrees with the finger-by-finger netlist within 0.01 deg. |
 
 ## Ring and level shifters
 
@@ -29,6 +32,11 @@ best figure.
 | At the slow_cold bottom the rising clock was late by 0.9 of a stage. | The slow rising taps. | Asymmetric pull-downs, 0.74 and 0.94 um, with the same total gate. |
 | The mid-scale edge spacing fell from 0.67 to 0.51 of an even spacing when first simulated through signoff. | The shifter was first sized with the libs.tech/ngspice models, and signoff uses libs.tech/combined. | Resized on the combined models. |
 | The counter margin at slow_cold was 0 % against a 2.20 ns timed period (ring). | The ring's shortest tap period at slow_cold is 2.20 ns. | The tap counters are timed at 2.00 ns at slow_cold (flow/tap_clock.txt). |
+| The drawn ring spanned 59.4 edges per fast sample at fast_hot with the input range at 0.010 to 0.340 V, under the 60-edge target (ring, extracted). | The extracted tap carries 3.5 fF of wiring against the 1.5 fF estimated, which slows the ring by about 15 %. | The range starts lower: 60.7 edges from 0.000 V, and the range now starts at 0.004 V so that vring is 1.000 V at tt (review V2). |
+| The first drawn ring had 88 (KLayout) and 44 (Magic) m1.1 errors. | A jogged metal1 line met a source or drain strip with a diagonal neck 0.05 um wide. | Full-width bridging rectangles. |
+| The drawn ring had 11 nsdm.2 errors, one per shifter site. | The tap cell's n+ implant met the hold NMOS's with a 0.03 um step. | The tap cell moved up 0.03 um so that the edges line up. |
+| The stage delays of the drawn ring spread by 2.07 to 2.24 % at mid-scale (ring configuration). | Stages 0 and 5 at the fold ends coupled about 0.17 fF more between input and output. | The wire tracks moved from 0.37 to 0.6 um away from the pins: 1.67 to 1.77 %. Metal1 shields under the tracks gave 1.5 % but cost 2.7 % of speed and were not kept. |
+| The planted long wire first moved the spread to only 2.3 to 2.4 %. | The fault's meander was drawn at a 0.28 um pitch. | A 0.42 um pitch in the fault's patch (still DRC and LVS clean) gives 2.7 to 2.9 %, and the row's limit is 2.2 %. |
 
 ## Logic and correction
 
@@ -45,3 +53,6 @@ best figure.
 | The tone's correction run loaded no logic. | The command's deck included logic.spice with $ROOT unexpanded, and the d_cosim load failure is only a message. | The command expands $ROOT in every project include and fails on d_cosim's load message. |
 | The tone was refused as off-bin. | ngspice prints parameters with six digits, so 1.171875 MHz came back as 1.17188 MHz. | The plan carries the number of cycles, and the frequency is computed from it. |
 | midscale read codes of 0 with raw_valid high. | The window began while vring was still rising. | The window starts 12 periods after en. |
+| The noise sums from a plain ngspice run read 27.18 uVrms where signoff's run of the same deck read 26.77. | signoff runs ngspice in its hsa compatibility mode. | Plain runs that are compared with signoff's set `ngbehavior=hsa`. |
+| The loop test's tone phases missed a 0.5 deg tolerance at 120 MHz by 0.18 deg. | The testbench's own time step gives 0.68 deg of error at the highest tone. | A 1 deg tolerance on the tone phases, which still catches a doubled phase or a wrong sign. |
+| xschem's vdd and gnd symbols put `.GLOBAL vdda` into the leaf netlists. | The symbols declare global nets. | The redrawn sheets draw the rails as wires with labels. |
