@@ -40,9 +40,20 @@ proc simulate {name} {
     puts $stream ".end"
     close $stream
 
+    # retry after a crash
+    # ngspice once aborted with "free(): double free" at the start of the sine run in
+    # a CI check, and did not in two reruns of the same deck. A run that aborts is kept
+    # as NAME.crash.log, reported, and run once more; a second abort fails the bench.
     cd $place
-    catch {exec ngspice -b $name.sp >& $name.log}
+    for {set attempt 1} {$attempt <= 2} {incr attempt} {
+        set status [catch {exec ngspice -b $name.sp >& $name.log} message options]
+        set aborted [expr {$status != 0 && [lindex [dict get $options -errorcode] 0] eq "CHILDKILLED"}]
+        if {!$aborted} { break }
+        file rename -force $name.log $name.crash.log
+        puts stderr "tone: ngspice aborted in $name ([lindex [dict get $options -errorcode] end]), attempt $attempt of 2"
+    }
     cd $folder
+    if {$aborted} { error "tone: ngspice aborted twice in $name, see [file join $place $name.crash.log]" }
     set stream [open [file join $place $name.log] r]
     set log [read $stream]
     close $stream

@@ -26,32 +26,50 @@ with a quarter of the follower bias. The design and its blocks are described in
 
 ## Results
 
-Every figure below is from the whole `signoff run` of the CI check on a clean clone
-(23.5 minutes on 8 cores) and is a schematic figure: nothing is drawn yet, so no figure
-is extracted, and the real-number model is not built yet. The specification's rows on the
-model, the logic benches and the flow are open in signoff/pending.
+The figures below come from the clean-clone check of commit CI_COMMIT (`.ci/run`, which
+runs `signoff run` on every configuration in signoff/), unless they name another run.
+The follower and the ring with its shifters are drawn, and every row that uses them
+simulates their extracted netlists (capacitance only). The bias stays a schematic, so
+signoff labels the converter's rows "schematic". The real-number model, the logic benches
+and the flow are not built yet, and their rows are open in signoff/pending.
 
-| Row | Limit | tt | slow_cold | fast_hot | Testbench |
+| Row | Limit | tt | slow_cold | fast_hot | Netlists |
 |---|---|---|---|---|---|
-| tone_tt, SNDR after correction, -6 dBFS | at least 38 dB | 52.1 dB (33.9 dB before correction, SFDR 58.1 dB) | | | tone |
-| levels_span, fast mode | at least 32 LSB | 78.0 | 81.4 | 75.9 | dclevels |
-| levels_monotonic | 1 | 1 | 1 | 1 | dclevels |
-| midscale, worst of both modes and 3 mismatch samples | at most 2 LSB | 1.31 | 1.48 | 1.31 | midscale |
-| startup, worst of both modes and three inputs | at most 8 periods | 6 | 6 | 6 | startup |
-| loop_pm, worst of bottom and full scale + 5 %, fast / slow | at least 45 deg | 52.2 / 52.6 | 57.5 / 55.6 | 48.4 / 53.2 | loop |
-| noise, 10 kHz to 6.25 MHz, estimated from .noise | at most 50 uVrms | 26.8 | 21.2 | 30.6 | noise |
-| power_tt | at most 3 mW | 0.649 mW | | | power |
-| ring_span, fast-mode edges | at least 32 | 77.8 | 80.5 | 74.4 | ring |
-| ring_monotonic | 1 | 1 | 1 | 1 | ring |
-| counter_margin | at least 0 % | 36.4 | 10.0 | 59.7 | ring |
-| phase_spacing (project row), closest of 22 edges | at least 0.5 of period/22 | 0.82 | 0.89 | 0.85 | ring |
-| fit_quartic | at most 1 % | 0.038 % | | | fit |
-| fit_truncated | 1 | 1 | | | fit |
+| tone_tt, SNDR after correction, -6 dBFS | at least 38 dB | TONE_FIGURE | | | extracted core, schematic bias |
+| levels_span, fast mode | at least 32 LSB | 62.3 | 64.3 | 61.1 | extracted core, schematic bias |
+| levels_monotonic | 1 | 1 | 1 | 1 | extracted core, schematic bias |
+| midscale, worst of both modes and 3 mismatch samples | at most 2 LSB | 1.14 | 1.08 | 1.31 | extracted core, schematic bias |
+| startup, worst of both modes and three inputs | at most 8 periods | 6 | 6 | 6 | extracted core, schematic bias |
+| loop_pm, worst of bottom and full scale + 5 %, fast / slow | at least 45 deg | 59.1 / 51.6 | 59.3 / 50.2 | 55.6 / 52.0 | extracted follower and ring |
+| noise, 10 kHz to 6.25 MHz, estimated from .noise | at most 50 uVrms | 26.9 | 21.3 | 30.9 | extracted follower, schematic bias |
+| power_tt | at most 3 mW | 0.684 mW | | | extracted core, schematic bias |
+| ring_span, fast-mode edges | at least 32 | 62.0 | 63.0 | 60.1 | extracted ring and follower |
+| ring_monotonic | 1 | 1 | 1 | 1 | extracted ring and follower |
+| counter_margin | at least 0 % | 68.7 | 39.3 | 97.1 | extracted ring and follower |
+| phase_spacing (project row), closest of 22 edges | at least 0.5 of period/22 | 0.95 | 0.86 | 0.84 | extracted ring and follower |
+| follower_headroom (project row), both modes | at least 50 mV | 158.6 | 55.9 | 165.6 | extracted follower and ring |
+| fit_quartic | at most 1 % | 0.038 % | | | none |
+| fit_truncated | 1 | 1 | | | none |
+| stage_spread (ring configuration) | at most 2.2 % | 1.75 | 1.77 | 1.70 | extracted ring |
+| follower_dc_gain (fvf configuration), both modes | 0.90 to 1.00 | 0.995 | 0.996 | 0.994 | extracted follower |
 
-The typical tone's raw line has a gain of 225.7 LSB/V and an offset of 16.0 LSB (tone,
-before correction, untrimmed). The follower headroom sweep (`make headroom`, an own run)
-still finds M2 23 mV short of saturation at slow_cold at full scale + 5 %, which is
-listed in signoff/pending.
+The margins to the limits at the worst corner are: midscale 0.69 LSB, startup 2 periods,
+loop_pm 5.2 deg (slow mode at slow_cold), noise 19.1 uVrms, power 2.3 mW, ring_span 28.1
+edges (and 0.1 over the 60-edge target), counter_margin 39.3 %, phase_spacing 0.34 of a
+spacing and follower_headroom 5.9 mV. The fvf and ring configurations end in SIGNOFF
+PASS with zero DRC errors, an LVS match and their own row. The ring measures 34.90 x
+12.14 um (424 um2) and the follower 164.0 x 67.3 um (11037 um2).
+
+Two planted faults are caught in the same check. The bias mirror drawn at minimum length
+raises the noise to 91.8 to 129.7 uVrms, and one stage-to-stage wire of the ring drawn
+three times longer raises the stage spread to 2.69 to 2.88 %.
+
+Own runs outside CI, with the drawn blocks: the follower rejects vdda ripple by 27.7 dB
+at 1 MHz (supply), the midscale spread over ten seeds at slow_cold in fast mode is 0.53
+to 1.33 LSB (`make mismatch`), and every block keeps working at the corner crossings
+(`make crossings`). doc/design.md gives these runs, the vring range at each corner and
+the layouts. The slow-mode loop margin at slow_cold stays under the 52 deg that we aim
+at, and is listed in signoff/pending.
 
 ## Use
 

@@ -56,3 +56,4 @@ best figure.
 | The noise sums from a plain ngspice run read 27.18 uVrms where signoff's run of the same deck read 26.77. | signoff runs ngspice in its hsa compatibility mode. | Plain runs that are compared with signoff's set `ngbehavior=hsa`. |
 | The loop test's tone phases missed a 0.5 deg tolerance at 120 MHz by 0.18 deg. | The testbench's own time step gives 0.68 deg of error at the highest tone. | A 1 deg tolerance on the tone phases, which still catches a doubled phase or a wrong sign. |
 | xschem's vdd and gnd symbols put `.GLOBAL vdda` into the leaf netlists. | The symbols declare global nets. | The redrawn sheets draw the rails as wires with labels. |
+| In one CI check, ngspice aborted with "free(): double free" within a minute of starting the tone's sine run, so tone_tt gave no value. | Not found. The same deck ran through in a plain ngspice run, and the sweep deck of the same run, with the same netlists, ran through. | Still open. The tone testbench keeps an aborted run's log as NAME.crash.log, reports the abort and runs once more; a second abort fails the testbench. |
