@@ -26,8 +26,9 @@ with a quarter of the follower bias. The design and its blocks are described in
 
 ## Results
 
-The figures below come from the clean-clone check of commit CI_COMMIT (`.ci/run`, which
-runs `signoff run` on every configuration in signoff/), unless they name another run.
+The figures below come from the clean-clone check of commit 6a41213 (`.ci/run` with an
+empty HOME, which runs `signoff run` on every configuration in signoff/), unless they
+name another run.
 The follower and the ring with its shifters are drawn, and every row that uses them
 simulates their extracted netlists (capacitance only). The bias stays a schematic, so
 signoff labels the converter's rows "schematic". The real-number model, the logic benches
@@ -35,7 +36,7 @@ and the flow are not built yet, and their rows are open in signoff/pending.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlists |
 |---|---|---|---|---|---|
-| tone_tt, SNDR after correction, -6 dBFS | at least 38 dB | TONE_FIGURE | | | extracted core, schematic bias |
+| tone_tt, SNDR after correction, -6 dBFS | at least 38 dB | 52.1 dB (32.6 dB before correction, SFDR 55.7 dB) | | | extracted core, schematic bias |
 | levels_span, fast mode | at least 32 LSB | 62.3 | 64.3 | 61.1 | extracted core, schematic bias |
 | levels_monotonic | 1 | 1 | 1 | 1 | extracted core, schematic bias |
 | midscale, worst of both modes and 3 mismatch samples | at most 2 LSB | 1.14 | 1.08 | 1.31 | extracted core, schematic bias |
@@ -53,7 +54,8 @@ and the flow are not built yet, and their rows are open in signoff/pending.
 | stage_spread (ring configuration) | at most 2.2 % | 1.75 | 1.77 | 1.70 | extracted ring |
 | follower_dc_gain (fvf configuration), both modes | 0.90 to 1.00 | 0.995 | 0.996 | 0.994 | extracted follower |
 
-The margins to the limits at the worst corner are: midscale 0.69 LSB, startup 2 periods,
+The typical tone's raw line has a gain of 187.4 LSB/V and an offset of 13.4 LSB (tone,
+before correction, untrimmed). The margins to the limits at the worst corner are: midscale 0.69 LSB, startup 2 periods,
 loop_pm 5.2 deg (slow mode at slow_cold), noise 19.1 uVrms, power 2.3 mW, ring_span 28.1
 edges (and 0.1 over the 60-edge target), counter_margin 39.3 %, phase_spacing 0.34 of a
 spacing and follower_headroom 5.9 mV. The fvf and ring configurations end in SIGNOFF
@@ -108,21 +110,24 @@ CI (`.ci/run`) installs what it needs and calls `make test`.
 ## Simulation time
 
 A 100 ns slice of the whole converter at mid-scale (testbench slice, tt) took 12.6 s of
-transient analysis after a 60 ns start, measured while other runs shared the machine.
-The table gives each testbench's runs in the CI check above, with the wall time of each
-run while eight ran at once.
+transient analysis after a 60 ns start in the first landing, with schematic blocks. The
+table gives each testbench's runs in the CI check above, with the wall time of each run
+while eight ran at once. The drawn follower is simulated with its parallel fingers
+merged (doc/design.md), because finger by finger the loop runs passed their 20 minutes.
 
 | Testbench | Runs | Simulated per run | Minutes per run | minutes setting |
 |---|---|---|---|---|
-| tone | 1 (tt) | 2.1 us staircase, then 2.8 us tone | 11.3 | 40 |
-| dclevels | 3 | 1.2 us | 2.1 to 2.9 | 20 |
-| midscale | 18 (3 corners, 2 modes, 3 samples) | 0.78 us fast, 3.1 us slow | 1.3 to 2.1 fast, 5.0 to 8.6 slow | 20 |
-| startup | 6 | 0.74 us fast, 3.0 us slow | 1.1 to 1.6 fast, 4.4 to 6.0 slow | 20 |
-| loop | 6 | 1.0 us, four loop copies | 4.9 to 7.1 | 20 |
-| ring | 3 | 1.1 us, core only | 0.8 to 1.1 | 20 |
-| power | 1 | 0.2 us | 0.5 | 10 |
-| noise | 3 | .noise | under 0.1 | 5 |
+| tone | 1 (tt) | 2.1 us staircase, then 2.8 us tone | 12.2 | 40 |
+| dclevels | 3 | 1.2 us | 2.3 to 3.3 | 20 |
+| midscale | 18 (3 corners, 2 modes, 3 samples) | 0.78 us fast, 3.1 us slow | 1.5 to 8.8 | 20 |
+| startup | 6 | 0.74 us fast, 3.0 us slow | 1.3 to 6.7 | 20 |
+| loop | 6 | 1.0 us, four loop copies | 8.1 to 9.9 | 20 |
+| headroom | 6 | 0.48 us fast, 1.9 us slow | 0.5 to 1.8 | 5 |
+| ring | 3 | 1.1 us, core only | 1.0 to 1.3 | 20 |
+| power | 1 | 0.2 us | 0.7 | 10 |
+| noise | 3 | two .noise | under 0.1 | 5 |
 | fit | 1 | none | under 0.1 | 2 |
 
-The runs add up to 154 CPU-minutes. The whole CI check, with the build and the
-project's own tests, took 1407 s on 8 cores.
+The runs add up to 186 CPU-minutes. The fvf and ring configurations (DRC, LVS,
+extraction, their own rows and the ring's fault) add about two minutes. The whole CI
+check, with the build and the project's own tests, took 1805 s on 8 cores.

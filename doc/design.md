@@ -96,7 +96,11 @@ corner in both modes. M2 is the device that sets it, with 57 mV at slow_cold in 
 A 5.4 pF Miller capacitor (three MIM units) from Z to vring, with a 1.2 kohm
 res_high_po_0p69 in series against the right-half-plane zero, compensates the loop, and
 4.2 pF of MIM decouples vring. Adding decoupling lowers the output pole and costs margin,
-so the margin came from the Miller capacitor. LOOP_FIGURES
+so the margin came from the Miller capacitor. With the drawn follower and ring, the loop
+crosses over at 15.6 to 20.8 MHz in fast mode and 4.5 to 4.8 MHz in slow mode at the bottom
+input. The worst margins are 55.6 deg in fast mode (fast_hot) and 50.2 deg in slow mode
+(slow_cold), against the row's 45 deg (loop, CI check). Slow mode at slow_cold stays
+under the 52 deg that we aim at (doc/design_review.rst, V1).
 
 The follower rejects ripple on vdda by 27.7 dB at 1 MHz at tt and slow_cold and by
 27.8 dB at fast_hot, with the ring running at full scale + 5 % in fast mode (supply own
@@ -127,7 +131,10 @@ tap clock edge comes 3.125 ns after run at both reltol 1e-3 and 1e-4, and the st
 testbench reads 6 periods at both (``make reltol``, tt, extracted ring, schematic
 follower).
 
-RING_FIGURES
+The drawn ring spans 62.0 edges per fast sample at tt, 63.0 at slow_cold and 60.1 at
+fast_hot, against the specification's 32 and our target of 60. Its shortest tap period
+at full scale + 5 % leaves the counters 68.7 %, 39.3 % and 97.1 % of margin over the
+periods at which they are timed (ring, extracted ring and follower, CI check).
 
 ### Level shifters
 
@@ -195,6 +202,13 @@ finger by finger the loop testbench ran past its 20 minutes, so the netlist that
 rows simulate merges each group of parallel fingers into one instance (scripts/fingers.tcl,
 `make extracted`), keeping every capacitor of the extraction. The loop margin at tt is
 the same either way to 0.01 deg.
+
+Magic's extraction of the follower puts 248 fF between force and zc and 263 fF from
+force to vssa. Most of it looks like metal4 over metal3 counted inside the MIM area
+(0.084 fF/um2 times that area), which would add about 4.6 % to the Miller capacitor and
+4 % to the decoupling. We have left it in the simulated netlist and listed it to be
+checked. M2's four copies come from one device with mult=4, so they share one mismatch
+draw; M2 acts as one device, so its own mismatch does not matter here.
 
 ## Logic
 
