@@ -244,7 +244,7 @@ limits, the plan and the change alone, with simulations of the change's netlists
        but drops fast mode at slow_cold to 22.5 deg.
      - moderate
      - None yet. A second RZ section switched in only in slow mode is the candidate.
-       The row's 45 deg holds with 5.8 deg to spare on the drawn follower.
+       The row's 45 deg holds with 5.2 deg to spare on the drawn follower and ring.
      - ``loop`` testbench, both modes, every corner, drawn follower. Listed in
        signoff/pending as the project's own aim of 52 deg.
    * - V2
