@@ -130,4 +130,5 @@ merged (doc/design.md), because finger by finger the loop runs passed their 20 m
 
 The runs add up to 186 CPU-minutes. The fvf and ring configurations (DRC, LVS,
 extraction, their own rows and the ring's fault) add about two minutes. The whole CI
-check, with the build and the project's own tests, took 1805 s on 8 cores.
+check, with the build and the project's own tests, took 1805 s on 8 cores. A second
+clean-clone check, of commit 891c441, gave the same figures in 1742 s.
