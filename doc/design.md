@@ -107,7 +107,7 @@ The follower rejects ripple on vdda by 27.7 dB at 1 MHz at tt and slow_cold and 
 run, drawn follower and ring, extracted, with the range starting at 0.000 V).
 
 The follower stays in regulation while en is low, loaded by the held ring, whose hold
-device fights the inverter driving tap 0 and draws 66 to 137 uA from vring (ring_block, schematic). At en only
+device fights the inverter driving tap 0 and draws 66 to 137 uA from vring (ring_block, schematic, first landing). At en only
 the ring starts, and the follower answers the ring's load step. Starting the follower
 itself from en was tried twice and missed the start-up row (doc/failures.md), because
 its start slews the Miller capacitor through about 1.65 V at M1's current. The
@@ -116,7 +116,8 @@ follow ibias by at least 1.3 us, set by slow_cold in slow mode, where vring sett
 993 ns after ibias starts (startup_follower, schematic follower, extracted ring). The
 larger Miller capacitor lengthened this from 700 ns in the first landing.
 While the ring is held, vring overshoots by at most 13 mV at power-up. With ibias
-flowing and en low, the core draws 0.15 to 0.24 mA (startup_follower, every corner), so
+flowing and en low, the core draws 0.15 to 0.24 mA (startup_follower, every corner, first landing; 0.22 to
+0.24 mA at the crossings with the drawn blocks), so
 en low is not a low-power state. At run, vring rises by up to 14 mV and is back within
 3 mV after one period.
 
@@ -185,7 +186,12 @@ the run driver have wells of their own on vdda. The extracted wiring on each tap
 With the inv_2 drain junction of about 1.0 fF, a tap carries about 4.5 fF besides its
 gates, inside the 4 to 12 fF that R1's sweep would have covered, so that sweep was not
 run. The extra load costs the ring about 15 % of its schematic speed. The stage delays
-at mid-scale spread by 1.7 to 1.8 % (ring configuration, every corner). Moving the
+at mid-scale spread by 1.7 to 1.8 % (ring configuration, every corner).
+
+spice/ring.spice no longer carries a wire estimate, because the extraction supplies the
+wiring. A run with `--schematic` therefore simulates a ring that is too fast: the design
+review's run read the counter margin at slow_cold as -12.3 % that way. The rows use the
+extracted ring, and schematic ring figures should not be quoted. Moving the
 wires 0.6 um away from the pins took the spread from 2.2 % down to that, because the
 stages at the fold ends couple more to their neighbours.
 
