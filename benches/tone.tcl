@@ -1,68 +1,13 @@
 # Typical tone on transistors: DC staircase, fit, then the tone after correction
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script {readback stats spectrum fit} { source [file join $root scripts $script.tcl] }
+foreach script {readback stats spectrum fit simulate} { source [file join $root scripts $script.tcl] }
 
 set folder [readback::folder]
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} { error "tone: $name is not set; run this bench through signoff" }
-}
 
-# Text of a project file with $ROOT filled in and its project includes read
-# in, so that the deck runs from any folder
-proc expand {path} {
-    global root
-    set stream [open $path r]
-    set text [string map [list {$ROOT} $root] [read $stream]]
-    close $stream
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> name] && [string match $root/* $name]} {
-            lappend lines [expand $name]
-        } else {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
-}
-
-# One ngspice run of a deck body in a folder of its own. The title, the
-# corner's header and the cells come first, as in every signoff deck.
 proc simulate {name} {
-    global root folder env
-    set place [file join $folder $name]
-    file mkdir $place
-    set stream [open [file join $place $name.sp] w]
-    puts $stream "NAVE-TALLY $name"
-    puts $stream ".include \"$env(SIGNOFF_HEADER)\""
-    puts $stream ".include \"$env(SIGNOFF_NETLIST)\""
-    puts $stream [expand [file join $root benches $name.spice]]
-    puts $stream ".end"
-    close $stream
-
-    # retry after a crash
-    # ngspice once aborted with "free(): double free" at the start of the sine run in
-    # a CI check, and did not in two reruns of the same deck. A run that aborts is kept
-    # as NAME.crash.log, reported, and run once more; a second abort fails the bench.
-    cd $place
-    for {set attempt 1} {$attempt <= 2} {incr attempt} {
-        set status [catch {exec ngspice -b $name.sp >& $name.log} message options]
-        set aborted [expr {$status != 0 && [lindex [dict get $options -errorcode] 0] eq "CHILDKILLED"}]
-        if {!$aborted} { break }
-        file rename -force $name.log $name.crash.log
-        puts stderr "tone: ngspice aborted in $name ([lindex [dict get $options -errorcode] end]), attempt $attempt of 2"
-    }
-    cd $folder
-    if {$aborted} { error "tone: ngspice aborted twice in $name, see [file join $place $name.crash.log]" }
-    set stream [open [file join $place $name.log] r]
-    set log [read $stream]
-    close $stream
-    set failure {^\s*(Error|ERROR|Fatal|fatal)\M.*$|simulation\(s\) aborted|Timestep too small|Cannot open|Message: .*(failed to|cannot open|mismatched)}
-    if {[regexp -line $failure $log found]} {
-        error "tone: ngspice failed in $name: $found"
-    }
-    if {![file exists [file join $place plan.txt]]} { error "tone: $name wrote no plan, see [file join $place $name.log]" }
-    return $place
+    global folder
+    return [simulate::run $folder $name]
 }
 
 # staircase and fit

@@ -1,0 +1,205 @@
+# Parameters of the real-number model from block runs, and its records
+
+namespace eval model {
+    variable edges 22
+    variable taps 11
+    variable points 9
+}
+
+proc model::lines {path} {
+    if {![file exists $path]} { error "model: no file $path" }
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} continue
+        lappend lines $line
+    }
+    return $lines
+}
+
+proc model::numbers {line count path} {
+    if {[llength $line] != $count} { error "model: cannot read '$line' in $path" }
+    foreach word $line {
+        if {![string is double -strict $word]} { error "model: '$word' in '$line' of $path is not a number" }
+    }
+}
+
+# Tuning levels: "level N VIN VRING MHZ", nine of them, every column rising
+proc model::read_levels {path} {
+    variable points
+    set levels {}
+    foreach line [lines $path] {
+        if {[lindex $line 0] ne "level"} { error "model: cannot read '$line' in $path" }
+        numbers [lrange $line 1 end] 4 $path
+        lappend levels [lrange $line 2 4]
+    }
+    if {[llength $levels] != $points} { error "model: $path holds [llength $levels] levels, not $points" }
+    foreach lower [lrange $levels 0 end-1] higher [lrange $levels 1 end] {
+        foreach column {0 1 2} {
+            if {[lindex $higher $column] <= [lindex $lower $column]} {
+                error "model: the levels in $path do not rise at '$higher'"
+            }
+        }
+    }
+    return $levels
+}
+
+# Edge phases and delays from "edge TAP COUNT TAP_RISE TAP_FALL CLOCK_RISE CLOCK_FALL"
+# lines (ps from one rise of tap 0). Tap clock k is taken from the shifter latch that
+# tap k+1 pulls down, so its rise follows a rise of tap k+1 and its fall a fall of
+# it. Returns 22 pairs (phase in edges, delay in ns), rise of clock k at 2k, fall at
+# 2k+1, and the ring period in ns.
+proc model::edge_parameters {path} {
+    variable edges
+    variable taps
+    foreach line [lines $path] {
+        if {[lindex $line 0] ne "edge"} { error "model: cannot read '$line' in $path" }
+        numbers [lrange $line 1 end] 6 $path
+        lassign [lrange $line 1 end] tap count tap_rise tap_fall clock_rise clock_fall
+        foreach name {tap_rise tap_fall clock_rise clock_fall} {
+            lappend crossings($tap,$name) [set $name]
+        }
+    }
+    for {set tap 0} {$tap < $taps} {incr tap} {
+        foreach name {tap_rise tap_fall clock_rise clock_fall} {
+            if {![info exists crossings($tap,$name)] || [llength $crossings($tap,$name)] < 3} {
+                error "model: $path lacks crossings $name of tap $tap"
+            }
+            set times $crossings($tap,$name)
+            if {$times ne [lsort -real $times] || [llength [lsort -unique -real $times]] != [llength $times]} {
+                error "model: crossings $name of tap $tap in $path are out of order"
+            }
+        }
+    }
+
+    # period
+    set first [lindex $crossings(0,tap_rise) 0]
+    set last [lindex $crossings(0,tap_rise) end]
+    set period [expr {($last - $first) / ([llength $crossings(0,tap_rise)] - 1)}]
+    if {$period <= 0} { error "model: no ring period in $path" }
+
+    set result {}
+    for {set clock 0} {$clock < $taps} {incr clock} {
+        set source [expr {($clock + 1) % $taps}]
+        foreach direction {rise fall} {
+            set phases {}
+            set delays {}
+            set lap 0
+            foreach time $crossings($source,tap_$direction) {
+                set unwrapped [expr {$time - $lap * $period}]
+                lappend phases [expr {$unwrapped - $period * floor($unwrapped / $period)}]
+                incr lap
+                foreach later $crossings($clock,clock_$direction) {
+                    if {$later > $time} {
+                        lappend delays [expr {$later - $time}]
+                        break
+                    }
+                }
+            }
+            if {[llength $delays] < 2} { error "model: clock $clock $direction has too few edges after its tap in $path" }
+            set delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+            if {$delay <= 0 || $delay >= $period / 2} {
+                error "model: clock $clock $direction delay [format %.1f $delay] ps is outside half a period in $path"
+            }
+            set phase [circular_mean $phases $period]
+            lappend result [list [expr {$edges * $phase / $period}] [expr {$delay / 1000.0}]]
+        }
+    }
+    return [list $result [expr {$period / 1000.0}]]
+}
+
+# Mean of times on a circle of one period, so that a spread across 0 averages right
+proc model::circular_mean {times period} {
+    set reference [lindex $times 0]
+    set sum 0.0
+    foreach time $times {
+        set offset [expr {$time - $reference}]
+        set offset [expr {$offset - $period * round($offset / $period)}]
+        set sum [expr {$sum + $offset}]
+    }
+    set mean [expr {$reference + $sum / [llength $times]}]
+    return [expr {$mean - $period * floor($mean / $period)}]
+}
+
+# Tap-clock latencies of one corner, less the earliest: "CORNER L0 .. L10" lines
+proc model::read_latency {path corner} {
+    variable taps
+    set found {}
+    foreach line [lines $path] {
+        if {[lindex $line 0] ne $corner} continue
+        numbers [lrange $line 1 end] $taps $path
+        set found [lrange $line 1 end]
+    }
+    if {$found eq {}} { error "model: $path has no line for corner $corner" }
+    set earliest [tcl::mathfunc::min {*}$found]
+    set relative {}
+    foreach value $found { lappend relative [expr {$value - $earliest}] }
+    return $relative
+}
+
+proc model::write_parameters {path parameters} {
+    set stream [open $path w]
+    puts $stream "step_ns [dict get $parameters step_ns]"
+    puts $stream "bandwidth_hz [dict get $parameters bandwidth_hz]"
+    puts $stream "noise_v_per_root_hz [dict get $parameters noise_v_per_root_hz]"
+    puts $stream "seed [dict get $parameters seed]"
+    puts $stream "transfer"
+    foreach level [dict get $parameters levels] { puts $stream "[lindex $level 0] [lindex $level 1]" }
+    puts $stream "tuning"
+    foreach level [dict get $parameters levels] { puts $stream "[lindex $level 1] [expr {[lindex $level 2] * 1e6}]" }
+    puts $stream "edges"
+    set index 0
+    foreach edge [dict get $parameters edges] {
+        puts $stream "$index [format %.6f [lindex $edge 0]] [format %.6f [lindex $edge 1]]"
+        incr index
+    }
+    puts $stream "latency_ns [dict get $parameters latency_ns]"
+    close $stream
+}
+
+# The model testbench's record: "RAW RAW_VALID DOUT DOUT_VALID VIN" once a period
+proc model::read_record {path} {
+    set records {}
+    foreach line [lines $path] {
+        numbers $line 5 $path
+        lappend records $line
+    }
+    if {[llength $records] == 0} { error "model: $path is empty" }
+    return $records
+}
+
+# count values of one column from line first on; its valid flag must be set throughout
+proc model::column {records first count name} {
+    switch -- $name {
+        raw { set value 0; set valid 1 }
+        dout { set value 2; set valid 3 }
+        default { error "model: no column $name" }
+    }
+    if {$first < 0 || $first + $count > [llength $records]} {
+        error "model: the record holds [llength $records] periods, not $first + $count"
+    }
+    set values {}
+    foreach record [lrange $records $first [expr {$first + $count - 1}]] {
+        if {[lindex $record $valid] != 1} { error "model: $name is not valid at period [expr {$first + [llength $values]}]" }
+        lappend values [lindex $record $value]
+    }
+    return $values
+}
+
+# Largest distance between the model's and the transistors' mean codes, in percent of
+# the transistors' full-scale code (top mean less bottom mean)
+proc model::agreement {transistor modelled} {
+    if {[llength $transistor] < 2 || [llength $transistor] != [llength $modelled]} {
+        error "model: [llength $transistor] transistor and [llength $modelled] model codes"
+    }
+    set full_scale [expr {[lindex $transistor end] - [lindex $transistor 0]}]
+    if {$full_scale <= 0} { error "model: the transistor codes do not rise over full scale" }
+    set worst 0.0
+    foreach measured $transistor estimate $modelled {
+        set worst [expr {max($worst, abs($estimate - $measured))}]
+    }
+    return [expr {100.0 * $worst / $full_scale}]
+}
