@@ -88,7 +88,7 @@ module nave_tally_core_model (
   endfunction
 
   // Parameter file
-  // Each line starts with a key; the file must hold every key exactly once.
+  // Each line starts with a key or a comment (#); the file must hold every key.
   initial begin
     string path, key;
     int    file, found, index, seen;
@@ -101,6 +101,10 @@ module nave_tally_core_model (
     while (!$feof(file)) begin
       found = $fscanf(file, "%s", key);
       if (found != 1) break;
+      if (key.substr(0, 0) == "#") begin
+        found = $fgets(key, file);
+        continue;
+      end
       case (key)
         "step_ns": begin
           found = $fscanf(file, "%f", step);
