@@ -8,12 +8,14 @@ CONFIG := signoff/nave_tally.toml
 .PHONY: all build netlists layout layout-png extracted test tests signoff pending headroom crossings mismatch reltol clean
 
 include rtl/cosim.mk
+include rtl/model.mk
+include benches/logic.mk
 
 # typical tone on transistors
 all: build
 	signoff sim $(CONFIG) tone --corner tt
 
-build: netlists cosim layout extracted
+build: netlists cosim model layout extracted
 
 # leaf schematics
 netlists: $(LEAVES:%=build/xschem/%.spice)
