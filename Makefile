@@ -33,6 +33,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
+# The ring script takes the shifter's and the hold device's sizes and models from these.
+build/gds/ring.gds: cells/lshift.sch spice/ring.spice
+
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 \

@@ -7,20 +7,14 @@ set folder [readback::folder]
 foreach name {SIGNOFF_CORNER SIGNOFF_SEED} {
     if {![info exists env($name)]} { error "model: $name is not set; run this bench through signoff" }
 }
+
 # A run without mismatch has an empty seed.
 set sample [expr {$env(SIGNOFF_SEED) eq "" ? 0 : $env(SIGNOFF_SEED)}]
 if {![string is integer -strict $sample]} { error "model: SIGNOFF_SEED is '$sample'" }
 set binary [file join $root build model nave_tally_model_bench]
 if {![file executable $binary]} { error "model: $binary is not built (make model)" }
 
-# input range
-# inputs.spice holds it for the transistor testbenches.
-set stream [open [file join $root benches inputs.spice] r]
-set text [read $stream]
-close $stream
-if {![regexp {vin_low=([0-9.]+)\s+vin_high=([0-9.]+)} $text -> vin_low vin_high]} {
-    error "model: no input range in benches/inputs.spice"
-}
+lassign [model::input_range $root] vin_low vin_high
 set vin_mid [expr {($vin_low + $vin_high) / 2.0}]
 
 # block runs
@@ -44,26 +38,15 @@ set parameters [dict create \
     noise_v_per_root_hz "$density_fast $density_slow" \
     seed [expr {1000003 + $sample}] \
     levels $levels \
+    slow_shift [model::slow_shift [file join $place transfer.txt] $levels] \
     edges $edges \
     latency_ns [model::read_latency [file join $root flow tap_latency.txt] $env(SIGNOFF_CORNER)]]
 set parameter_file [file join $folder model_parameters.txt]
 model::write_parameters $parameter_file $parameters
 
-# One model run: stimulus lines in, record out
-# A tail of 16 periods keeps the last segment's samples clear of the end.
 proc run_model {name slow stimulus {correction {}}} {
     global folder binary parameter_file vin_mid
-    set path [file join $folder $name.stimulus]
-    set stream [open $path w]
-    puts $stream [join $stimulus \n]
-    puts $stream "dc $vin_mid 16"
-    close $stream
-    set arguments [list +parameters=$parameter_file +slow=$slow +stimulus=$path +out=[file join $folder $name.record]]
-    if {$correction ne {}} { lappend arguments +correction=$correction }
-    if {[catch {exec $binary {*}$arguments >& [file join $folder $name.log]} message]} {
-        error "model: the model run $name failed: $message"
-    }
-    return [model::read_record [file join $folder $name.record]]
+    return [model::run $binary $parameter_file $folder $name $slow $stimulus $vin_mid $correction]
 }
 
 # staircases and fits

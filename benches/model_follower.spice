@@ -1,5 +1,5 @@
-* Follower and bias for the model: input-referred noise and closed-loop bandwidth in
-* both modes, loaded by a resistor drawing the running ring's mean current
+* Follower and bias for the model: input-referred noise, closed-loop bandwidth and DC
+* transfer in both modes, loaded by a resistor drawing the running ring's mean current
 .param slow=0
 .include $ROOT/benches/inputs.spice
 
@@ -28,6 +28,10 @@ vsig_slow sig_slow vssa dc {vin_mid} ac 1
 rsig_slow sig_slow vin_slow 1k
 xslow vdda vssa vin_slow vring_slow slow_slow model_follower
 xload_slow vring_slow vssa vssa sky130_fd_pr__res_high_po_0p69 l=68.5
+
+.csparam vin_low={vin_low}
+.csparam vin_high={vin_high}
+.csparam dc_step={(vin_high - vin_low) / 64}
 
 .nodeset v(vring_fast)=1.2 v(xfast.ib2)=1.3 v(xfast.ib1)=0.35
 .nodeset v(vring_slow)=1.2 v(xslow.ib2)=1.3 v(xslow.ib1)=0.35
@@ -60,5 +64,27 @@ echo "fast_low_gain = $&fast_low_gain"
 echo "slow_low_gain = $&slow_low_gain"
 echo "fast_bandwidth_hz = $&fast_bandwidth_hz"
 echo "slow_bandwidth_hz = $&slow_bandwidth_hz"
+
+* DC transfer in both modes
+* Every eighth step is one of the ring testbench's nine levels, so the model can take
+* slow mode's difference from fast mode at each of them. Steps eight times as long
+* left one point 0.8 mV off the line at tt. A vector made by let lives in the plot of
+* its analysis, so each sweep is written out before the next.
+dc vsig_fast $&vin_low $&vin_high $&dc_step
+let point = 0
+while point < length(v(vring_fast))
+  let vin_point = v(sig_fast)[point]
+  let vring_point = v(vring_fast)[point]
+  echo "fast $&point $&vin_point $&vring_point" >> transfer.txt
+  let point = point + 1
+end
+dc vsig_slow $&vin_low $&vin_high $&dc_step
+let point = 0
+while point < length(v(vring_slow))
+  let vin_point = v(sig_slow)[point]
+  let vring_point = v(vring_slow)[point]
+  echo "slow $&point $&vin_point $&vring_point" >> transfer.txt
+  let point = point + 1
+end
 echo "done" > follower.txt
 .endc

@@ -1,5 +1,5 @@
-* Core at nine DC inputs for the model: vring, tap-clock frequency and, at mid-scale,
-* the time of every tap and tap-clock edge
+* Core at nine DC inputs for the model: vring, ring frequency and, at mid-scale, the
+* time of every tap and tap-clock edge
 .param slow=0
 .include $ROOT/benches/inputs.spice
 .include $ROOT/spice/core.spice
@@ -43,7 +43,7 @@ xtb10 ck10 0 0 vddd vddd tck10 sky130_fd_sc_hd__clkbuf_2
 ctl10 tck10 0 27f
 
 * nine levels over full scale, the converter's five DC inputs among them
-.param tstart=100n tlevel=200n
+.param tstart=100n tlevel=260n
 .param vstep={(vin_high - vin_low) / 8}
 vin vin_src 0 pwl(0 {vin_low} {tstart + tlevel} {vin_low}
 + {tstart + 1 * tlevel + 1n} {vin_low + 1 * vstep} {tstart + 2 * tlevel} {vin_low + 1 * vstep}
@@ -70,8 +70,9 @@ let tstop = tstart + 9*tlevel
 tran 50p $&tstop
 
 * levels
-* Each level settles for 60 ns, then vring is averaged and 8 periods of tap clock 0
-* are timed.
+* Each level settles for 60 ns, then vring is averaged and 8 periods of the ring's
+* tap 0 are timed. The tuning curve is the ring's own, so a shifter that drops edges
+* shows up as a difference between the model and the converter.
 let vhalf = supply/2
 let level = 0
 while level < 9
@@ -79,8 +80,9 @@ while level < 9
   let until = tstart + (level + 1)*tlevel
   let vin_level = vin_low + level*vstep
   meas tran vring_level avg v(xcore.vring) from=$&from to=$&until
-  meas tran first when v(tck0)=$&vhalf rise=1 td=$&from
-  meas tran last when v(tck0)=$&vhalf rise=9 td=$&from
+  let tap_half = vring_level/2
+  meas tran first when v(xcore.xring.tap0)=$&tap_half rise=1 td=$&from
+  meas tran last when v(xcore.xring.tap0)=$&tap_half rise=9 td=$&from
   let frequency_mhz = 8e-6/(last - first)
   if last > until
     echo "model_ring: 8 periods do not fit in level $&level"

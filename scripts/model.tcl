@@ -124,6 +124,31 @@ proc model::circular_mean {times period} {
     return [expr {$mean - $period * floor($mean / $period)}]
 }
 
+# Slow mode's vring less fast mode's at each level's vin, from "MODE N VIN VRING" lines
+# of the follower's DC sweeps in both modes, which must hold every level's vin
+proc model::slow_shift {path levels} {
+    foreach line [lines $path] {
+        if {[lindex $line 0] ni {fast slow}} { error "model: cannot read '$line' in $path" }
+        numbers [lrange $line 1 end] 3 $path
+        lappend sweep([lindex $line 0]) [lrange $line 2 3]
+    }
+    set shifts {}
+    foreach level $levels {
+        set vin [lindex $level 0]
+        foreach mode {fast slow} {
+            set found($mode) {}
+            if {[info exists sweep($mode)]} {
+                foreach point $sweep($mode) {
+                    if {abs([lindex $point 0] - $vin) < 1e-6} { set found($mode) [lindex $point 1] }
+                }
+            }
+            if {$found($mode) eq {}} { error "model: the $mode sweep in $path has no point at $vin V" }
+        }
+        lappend shifts [expr {$found(slow) - $found(fast)}]
+    }
+    return $shifts
+}
+
 # Tap-clock latencies of one corner, less the earliest: "CORNER L0 .. L10" lines
 proc model::read_latency {path corner} {
     variable taps
@@ -147,7 +172,9 @@ proc model::write_parameters {path parameters} {
     puts $stream "noise_v_per_root_hz [dict get $parameters noise_v_per_root_hz]"
     puts $stream "seed [dict get $parameters seed]"
     puts $stream "transfer"
-    foreach level [dict get $parameters levels] { puts $stream "[lindex $level 0] [lindex $level 1]" }
+    foreach level [dict get $parameters levels] shift [dict get $parameters slow_shift] {
+        puts $stream "[lindex $level 0] [lindex $level 1] [expr {[lindex $level 1] + $shift}]"
+    }
     puts $stream "tuning"
     foreach level [dict get $parameters levels] { puts $stream "[lindex $level 1] [expr {[lindex $level 2] * 1e6}]" }
     puts $stream "edges"
@@ -202,4 +229,31 @@ proc model::agreement {transistor modelled} {
         set worst [expr {max($worst, abs($estimate - $measured))}]
     }
     return [expr {100.0 * $worst / $full_scale}]
+}
+
+# One run of the model testbench: stimulus lines in, record out, in folder
+# A tail of 16 periods keeps the last segment's samples clear of the end.
+proc model::run {binary parameters folder name slow stimulus tail {correction {}}} {
+    set path [file join $folder $name.stimulus]
+    set stream [open $path w]
+    puts $stream [join $stimulus \n]
+    puts $stream "dc $tail 16"
+    close $stream
+    set arguments [list +parameters=$parameters +slow=$slow +stimulus=$path +out=[file join $folder $name.record]]
+    if {$correction ne {}} { lappend arguments +correction=$correction }
+    if {[catch {exec $binary {*}$arguments >& [file join $folder $name.log]} message]} {
+        error "model: the model run $name failed: $message"
+    }
+    return [read_record [file join $folder $name.record]]
+}
+
+# Input range from benches/inputs.spice, as the transistor testbenches have it
+proc model::input_range {root} {
+    set stream [open [file join $root benches inputs.spice] r]
+    set text [read $stream]
+    close $stream
+    if {![regexp {vin_low=([0-9.]+)\s+vin_high=([0-9.]+)} $text -> low high]} {
+        error "model: no input range in benches/inputs.spice"
+    }
+    return [list $low $high]
 }

@@ -138,3 +138,18 @@ check model_record_valid {
     expect_error {model::column $records 1 2 raw} "*not valid*"
     expect_error {model::column $records 2 2 dout} "*holds 3*"
 }
+
+check model_slow_shift {
+    set levels [model::read_levels [model_case levels_shift.txt [level_lines 9]]]
+    set lines {}
+    foreach mode {fast slow} offset {0.0 0.002} {
+        for {set point 0} {$point <= 16} {incr point} {
+            set vin [expr {0.004 + 0.021 * $point}]
+            lappend lines "$mode $point $vin [expr {1.0 + $vin + $offset + ($mode eq "slow" ? 0.001 * $point : 0.0)}]"
+        }
+    }
+    set shifts [model::slow_shift [model_case transfer.txt $lines] $levels]
+    expect {[llength $shifts] == 9} "[llength $shifts] shifts"
+    expect {[near [lindex $shifts 0] 0.002 1e-9] && [near [lindex $shifts 8] 0.018 1e-9]} "shifts $shifts"
+    expect_error {model::slow_shift [model_case transfer_short.txt [lrange $lines 0 end-1]] $levels} "*slow sweep*no point at 0.34*"
+}

@@ -1,6 +1,6 @@
 // Real-number model of the analog core (follower, ring and level shifters).
 // vin plus the follower's input-referred noise passes through the follower's
-// closed-loop bandwidth and measured DC transfer to vring. The ring's phase, in
+// closed-loop bandwidth and measured DC transfer (one per mode) to vring. The ring's phase, in
 // edges, integrates 22 times the tuning curve f(vring), and each tap clock edge
 // leaves when the phase reaches that edge's measured phase, one shifter delay
 // and one tap-clock latency later. Every number comes from the parameter file,
@@ -25,7 +25,7 @@ module nave_tally_core_model (
   real bandwidth [2];
   real noise_density [2];
   longint unsigned random_state;
-  real transfer_vin [Points], transfer_vring [Points], transfer_curve [Points];
+  real transfer_vin [Points], transfer_vring [2][Points], transfer_curve [2][Points];
   real tuning_vring [Points], tuning_hz [Points], tuning_curve [Points];
   real edge_phase [Edges];
   real edge_delay [Edges];
@@ -123,7 +123,8 @@ module nave_tally_core_model (
           seen |= 8;
         end
         "transfer": begin
-          for (int i = 0; i < Points; i++) found = $fscanf(file, "%f %f", transfer_vin[i], transfer_vring[i]);
+          for (int i = 0; i < Points; i++)
+            found = $fscanf(file, "%f %f %f", transfer_vin[i], transfer_vring[0][i], transfer_vring[1][i]);
           seen |= 16;
         end
         "tuning": begin
@@ -154,7 +155,8 @@ module nave_tally_core_model (
       if (transfer_vin[i] <= transfer_vin[i-1] || tuning_vring[i] <= tuning_vring[i-1])
         $fatal(1, "core model: transfer and tuning points must rise");
 
-    spline_prepare(transfer_vin, transfer_vring, transfer_curve);
+    spline_prepare(transfer_vin, transfer_vring[0], transfer_curve[0]);
+    spline_prepare(transfer_vin, transfer_vring[1], transfer_curve[1]);
     spline_prepare(tuning_vring, tuning_hz, tuning_curve);
     vin_filtered = vin;
     phase        = 0.0;
@@ -175,7 +177,7 @@ module nave_tally_core_model (
     #(step);
     vin_noisy    = vin + noise_density[slow] / $sqrt(2.0 * step * 1e-9) * gaussian();
     vin_filtered = vin_filtered + (1.0 - $exp(-2.0 * Pi * bandwidth[slow] * step * 1e-9)) * (vin_noisy - vin_filtered);
-    vring        = spline(transfer_vin, transfer_vring, transfer_curve, vin_filtered);
+    vring        = spline(transfer_vin, transfer_vring[slow], transfer_curve[slow], vin_filtered);
   end
 
   // Ring phase and tap clock edges
