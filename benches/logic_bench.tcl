@@ -18,7 +18,7 @@ set parameters [file join $root tests cases model_parameters_tt.txt]
 set sequence [file join $root tests cases logic_bench_sequence.txt]
 set misses_file [file join $root tests known_misses.txt]
 
-# build
+# inputs
 set sources {}
 foreach module {pkg counter raw horner_step correction logic} {
     lappend sources [file join $root rtl nave_tally_$module.sv]
@@ -27,6 +27,30 @@ lappend sources [file join $root rtl model nave_tally_core_model.sv] [file join 
 foreach path [list {*}$sources $parameters $sequence $misses_file] {
     if {![file exists $path]} { fail "missing $path" }
 }
+
+# sequence syntax
+set number {-?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+set forms [list \
+    {^case\s+\w+$} \
+    {^correction(\s+-?\d+){7}$} \
+    "^dc\\s+$number\\s+\\d+(\\s+\\d+)?\$" \
+    "^tone(\\s+$number){3}\\s+\\d+\$" \
+    "^creep\\s+$number\$" \
+    "^(en|slow)\\s+\[01\]\\s+$number\$" \
+    "^reset\\s+$number\\s+$number\$"]
+set stream [open $sequence r]
+set line_number 0
+foreach line [split [read $stream] \n] {
+    incr line_number
+    set line [string trim $line]
+    if {$line eq {} || [string index $line 0] eq "#"} continue
+    set known 0
+    foreach form $forms { if {[regexp $form $line]} { set known 1 } }
+    if {!$known} { fail "cannot read line $line_number of $sequence: '$line'" }
+}
+close $stream
+
+# build
 set objects [file join $folder obj]
 file delete -force $objects
 set jobs [expr {[catch {exec nproc} count] ? 1 : $count}]

@@ -164,7 +164,7 @@ module logic_bench_tb;
       DoutCode:   return "dout";
       Valid:      return "valid";
       Run:        return "run";
-      FirstRaw:      return "latency";
+      FirstRaw:   return "latency";
       GrayStep:   return "gray_step";
       GrayWord:   return "gray_word";
       SkewRaw:    return "skew_raw";
@@ -173,10 +173,14 @@ module logic_bench_tb;
     endcase
   endfunction
 
-  function automatic void check(kind_t kind, int case_id, bit good, string text);
+  // A failed check is described only when it fails, to keep formatting out of the loop.
+  function automatic bit check(kind_t kind, int case_id, bit good);
     checks[kind][case_id]++;
-    if (good) return;
-    failures[kind][case_id]++;
+    if (!good) failures[kind][case_id]++;
+    return good;
+  endfunction
+
+  function automatic void describe(kind_t kind, int case_id, string text);
     details[kind]++;
     if (details[kind] <= 20)
       $fdisplay(log_file, "detail %s %s %0.3f %s", kind_name(kind), case_names[case_id], $realtime, text);
@@ -274,7 +278,8 @@ module logic_bench_tb;
   // run falls with en and rst_n
   always @(negedge en or negedge rst_n) begin
     #0.001;
-    check(Run, case_index, run == 1'b0, "run still high 1 ps after en or rst_n fell");
+    if (!check(Run, case_index, run == 1'b0))
+      describe(Run, case_index, "run still high 1 ps after en or rst_n fell");
   end
 
   // Enable latency
@@ -286,8 +291,9 @@ module logic_bench_tb;
 
   always @(posedge raw_valid)
     if (enable_pending >= 0) begin
-      check(FirstRaw, case_index, enable_pending == 6,
-            $sformatf("raw_valid rose at sample edge %0d after en", enable_pending));
+      if (!check(FirstRaw, case_index, enable_pending == 6))
+        describe(FirstRaw, case_index,
+                 $sformatf("raw_valid rose at sample edge %0d after en", enable_pending));
       $fdisplay(log_file, "latency %s %0.4f %0d", case_names[case_index],
                 ($realtime - enable_time) / (period + creep), enable_pending);
       enable_pending = -1;
@@ -298,15 +304,15 @@ module logic_bench_tb;
 
   task automatic check_edge(int m);
     int  s, sum, advance, expected_dout, case_id, error_sum, telescoped;
-    bit  cleared, expect_valid, expect_dout, fits;
+    bit  cleared, expect_valid, expect_dout, fits, held;
     logic [5:0] word;
 
     s       = slot(m);
     case_id = seen_case[s];
     cleared = reset_after_edge || !rst_n;
 
-    check(Run, case_id, run == (!cleared && enable_edges >= 2),
-          $sformatf("run %0d after %0d enabled sample edges", run, enable_edges));
+    if (!check(Run, case_id, run == (!cleared && enable_edges >= 2)))
+      describe(Run, case_id, $sformatf("run %0d after %0d enabled sample edges", run, enable_edges));
 
     // Gray sampling, per counter
     if (!cleared && !seen_held[s]) begin
@@ -314,12 +320,14 @@ module logic_bench_tb;
         word = skewed_tally.sampled[c];
         seen_error[s][c] = wrap(int'(decode(word)) - int'(seen_total[s][c]));
         if (seen_error[s][c] != 0) in_flight++;
-        check(GrayStep, case_id, seen_error[s][c] >= -1 && seen_error[s][c] <= 1,
-              $sformatf("counter %0d sampled %0d edges from its count", c, seen_error[s][c]));
-        check(GrayWord, case_id, word == seen_word[s][c]
-              || (word == seen_before[s][c] && seen_time[s] - seen_change[s][c] <= Skew),
-              $sformatf("counter %0d sampled %b, held %b and before it %b", c, word,
-                        seen_word[s][c], seen_before[s][c]));
+        if (!check(GrayStep, case_id, seen_error[s][c] >= -1 && seen_error[s][c] <= 1))
+          describe(GrayStep, case_id,
+                   $sformatf("counter %0d sampled %0d edges from its count", c, seen_error[s][c]));
+        held = word == seen_word[s][c]
+               || (word == seen_before[s][c] && seen_time[s] - seen_change[s][c] <= Skew);
+        if (!check(GrayWord, case_id, held))
+          describe(GrayWord, case_id, $sformatf("counter %0d sampled %b, held %b and before it %b",
+                                                c, word, seen_word[s][c], seen_before[s][c]));
       end
     end else begin
       for (int c = 0; c < Counters; c++) seen_error[s][c] = 0;
@@ -333,9 +341,10 @@ module logic_bench_tb;
     seen_expect[s] = expect_valid;
     seen_raw[s]    = int'(raw);
     case_id = seen_case[slot(m-2)];
-    check(Valid, case_id, raw_valid == expect_valid, $sformatf("raw_valid %0d", raw_valid));
-    check(Valid, case_id, skewed_raw_valid == expect_valid,
-          $sformatf("raw_valid %0d on the skewed path", skewed_raw_valid));
+    if (!check(Valid, case_id, raw_valid == expect_valid))
+      describe(Valid, case_id, $sformatf("raw_valid %0d", raw_valid));
+    if (!check(Valid, case_id, skewed_raw_valid == expect_valid))
+      describe(Valid, case_id, $sformatf("raw_valid %0d on the skewed path", skewed_raw_valid));
 
     if (expect_valid) begin
       sum  = 0;
@@ -349,7 +358,8 @@ module logic_bench_tb;
       if (!fits || sum > 2047) begin
         beyond_width++;
       end else begin
-        check(RawCount, case_id, int'(raw) == sum, $sformatf("raw %0d, edges %0d", raw, sum));
+        if (!check(RawCount, case_id, int'(raw) == sum))
+          describe(RawCount, case_id, $sformatf("raw %0d, edges %0d", raw, sum));
         $fdisplay(log_file, "sample %0d %0d %0d", seen_segment[slot(m-2)],
                   m - 2 - seen_first[slot(m-2)], raw);
 
@@ -357,8 +367,9 @@ module logic_bench_tb;
         error_sum = 0;
         for (int c = 0; c < Counters; c++)
           error_sum += seen_error[slot(m-2)][c] - seen_error[slot(m-3)][c];
-        check(SkewRaw, case_id, int'(skewed_raw) == sum + error_sum,
-              $sformatf("skewed raw %0d, edges %0d, sample errors %0d", skewed_raw, sum, error_sum));
+        if (!check(SkewRaw, case_id, int'(skewed_raw) == sum + error_sum))
+          describe(SkewRaw, case_id, $sformatf("skewed raw %0d, edges %0d, sample errors %0d",
+                                               skewed_raw, sum, error_sum));
 
         // Over a run of valid samples the errors telescope, so no edge is lost for good.
         if (!window_open) begin
@@ -370,10 +381,11 @@ module logic_bench_tb;
         window_difference += int'(skewed_raw) - sum;
         telescoped = 0;
         for (int c = 0; c < Counters; c++) telescoped += seen_error[slot(m-2)][c] - window_error[c];
-        check(SkewWindow, case_id, window_difference == telescoped && window_difference <= Counters
-              && window_difference >= -Counters,
-              $sformatf("skewed raw ahead of the count by %0d over %0d samples", window_difference,
-                        m - 2 - window_start));
+        held = window_difference == telescoped && window_difference <= Counters
+               && window_difference >= -Counters;
+        if (!check(SkewWindow, case_id, held))
+          describe(SkewWindow, case_id, $sformatf("skewed raw ahead of the count by %0d over %0d samples",
+                                                  window_difference, m - 2 - window_start));
       end
     end else begin
       window_open = 1'b0;
@@ -385,17 +397,24 @@ module logic_bench_tb;
     for (int n = m - Latency + 1; n < m; n++) if (seen_reset[slot(n)]) expect_dout = 1'b0;
     if (seen_reset[s]) expect_dout = 1'b0;
     case_id = seen_case[slot(m-Latency-2)];
-    check(Valid, case_id, dout_valid == expect_dout, $sformatf("dout_valid %0d", dout_valid));
+    if (!check(Valid, case_id, dout_valid == expect_dout))
+      describe(Valid, case_id, $sformatf("dout_valid %0d", dout_valid));
     if (expect_dout) begin
       expected_dout = correct(seen_raw[slot(m-Latency)], seen_slow[slot(m-Latency-2)]);
-      check(DoutCode, case_id, int'(dout) == expected_dout,
-            $sformatf("dout %0d for raw %0d, expected %0d", dout, seen_raw[slot(m-Latency)], expected_dout));
+      if (!check(DoutCode, case_id, int'(dout) == expected_dout))
+        describe(DoutCode, case_id, $sformatf("dout %0d for raw %0d, expected %0d", dout,
+                                              seen_raw[slot(m-Latency)], expected_dout));
     end
   endtask
 
+  function automatic void refuse(string line);
+    $fatal(1, "logic bench: cannot read the sequence line '%s'", line);
+  endfunction
+
   // Sequence
   // Commands are read from +sequence=FILE and run in order. Phases are fractions of
-  // a period after the next rising clk edge.
+  // a period after the next rising clk edge. benches/logic_bench.tcl checks the
+  // file's syntax first, because Verilator's $sscanf can read a word as the number 0.
   initial begin
     string path, line, command, name;
     int    file, found, periods, recover, level, values [7];
@@ -429,7 +448,7 @@ module logic_bench_tb;
       if (found != 1 || command.substr(0, 0) == "#") continue;
 
       if (command == "case") begin
-        if ($sscanf(line, "%s %s", command, name) != 2) $fatal(1, "logic bench: bad line '%s'", line);
+        if ($sscanf(line, "%s %s", command, name) != 2) refuse(line);
         if (case_names.size() >= Cases) $fatal(1, "logic bench: more than %0d cases", Cases);
         case_names.push_back(name);
         case_index = case_names.size() - 1;
@@ -438,13 +457,13 @@ module logic_bench_tb;
       end else if (command == "correction") begin
         if ($sscanf(line, "%s %d %d %d %d %d %d %d", command, values[0], values[1], values[2],
                     values[3], values[4], values[5], values[6]) != 8)
-          $fatal(1, "logic bench: bad line '%s'", line);
+          refuse(line);
         for (int i = 0; i < 5; i++) coef[12*i +: 12] = values[i][11:0];
         mid   = values[5][11:0];
         shift = values[6][3:0];
 
       end else if (command == "dc") begin
-        if ($sscanf(line, "%s %f %d", command, value, periods) != 3) $fatal(1, "logic bench: bad line '%s'", line);
+        if ($sscanf(line, "%s %f %d", command, value, periods) != 3) refuse(line);
         if ($sscanf(line, "%s %f %d %d", command, value, periods, recover) != 4) recover = -1;
         segment_index++;
         $fdisplay(log_file, "segment %0d %s %0d", segment_index, case_names[case_index], recover);
@@ -453,7 +472,7 @@ module logic_bench_tb;
 
       end else if (command == "tone") begin
         if ($sscanf(line, "%s %f %f %f %d", command, value, amplitude, hertz, periods) != 5)
-          $fatal(1, "logic bench: bad line '%s'", line);
+          refuse(line);
         segment_index++;
         $fdisplay(log_file, "segment %0d %s -1", segment_index, case_names[case_index]);
         start = $realtime;
@@ -464,18 +483,18 @@ module logic_bench_tb;
         end
 
       end else if (command == "creep") begin
-        if ($sscanf(line, "%s %f", command, value) != 2) $fatal(1, "logic bench: bad line '%s'", line);
+        if ($sscanf(line, "%s %f", command, value) != 2) refuse(line);
         creep = value * 1e-3;
 
       end else if (command == "en") begin
-        if ($sscanf(line, "%s %d %f", command, level, phase) != 3) $fatal(1, "logic bench: bad line '%s'", line);
+        if ($sscanf(line, "%s %d %f", command, level, phase) != 3) refuse(line);
         if (level == 0 && (phase == 0.5 || phase > 0.85))
           $fatal(1, "logic bench: en must not fall at the checks or in the last 0.15 of a period");
         @(posedge clk);
         #(phase * period) en = level[0];
 
       end else if (command == "reset") begin
-        if ($sscanf(line, "%s %f %f", command, phase, length) != 3) $fatal(1, "logic bench: bad line '%s'", line);
+        if ($sscanf(line, "%s %f %f", command, phase, length) != 3) refuse(line);
         if (phase == 0.5 || phase + length == $floor(phase + length) + 0.5)
           $fatal(1, "logic bench: rst_n must not change at the checks, half a period after clk rises");
         @(posedge clk);
@@ -483,7 +502,7 @@ module logic_bench_tb;
         #(length * period) rst_n = 1'b1;
 
       end else if (command == "slow") begin
-        if ($sscanf(line, "%s %d %f", command, level, phase) != 3) $fatal(1, "logic bench: bad line '%s'", line);
+        if ($sscanf(line, "%s %d %f", command, level, phase) != 3) refuse(line);
         @(posedge clk);
         #(phase * period) slow = level[0];
         period = slow ? 40.0 : 10.0;
@@ -501,7 +520,8 @@ module logic_bench_tb;
     for (int k = 0; k < Kinds; k++)
       for (int i = 0; i < case_names.size(); i++)
         if (checks[k][i] > 0)
-          $fdisplay(log_file, "count %s %s %0d %0d", kind_name(kind_t'(k)), case_names[i], checks[k][i], failures[k][i]);
+          $fdisplay(log_file, "count %s %s %0d %0d", kind_name(kind_t'(k)), case_names[i],
+                    checks[k][i], failures[k][i]);
     $fdisplay(log_file, "beyond_width %0d", beyond_width);
     $fdisplay(log_file, "in_flight %0d", in_flight);
     $fdisplay(log_file, "largest_advance %0d", largest_advance);
