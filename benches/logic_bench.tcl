@@ -70,11 +70,15 @@ if {[catch {exec [file join $objects logic_bench_tb] +parameters=$parameters +se
 if {![file exists $log]} { fail "the testbench wrote no log" }
 
 # known misses
-# Lines "logic_bench.CASE reason" list cases whose failures are printed apart.
+# Lines "logic_bench.CASE.KIND reason" list the checks of one kind in one case whose
+# failures are printed apart.
 set listed {}
 set stream [open $misses_file r]
 foreach line [split [read $stream] \n] {
-    if {[regexp {^logic_bench\.(\S+)\s+\S} $line -> name]} { lappend listed $name }
+    if {[regexp {^logic_bench\.(\w+)\.(\w+)\s+\S} $line -> name kind]} {
+        if {$kind ni $kinds} { fail "unknown kind $kind in $misses_file" }
+        lappend listed [list $name $kind]
+    }
 }
 close $stream
 
@@ -105,12 +109,13 @@ while {[gets $stream text] >= 0} {
     } elseif {[regexp {^count (\S+) (\S+) (\d+) (\d+)$} $text -> kind name count failed]} {
         if {$kind ni $kinds} { fail "unknown kind $kind in $log" }
         incr checks($kind) $count
-        if {$name in $listed} {
+        if {[list $name $kind] in $listed} {
             incr missed($kind) $failed
         } else {
             incr failures($kind) $failed
         }
-        if {$failed > 0} { incr case_failures($name) $failed }
+        set entry [list $name $kind]
+        if {$failed > 0} { incr case_failures($entry) $failed }
     } elseif {[regexp {^beyond_width (\d+)$} $text -> beyond_width]} {
     } elseif {[regexp {^largest_advance (\d+)$} $text -> largest_advance]} {
     } elseif {[regexp {^in_flight (\d+)$} $text -> in_flight]} {
@@ -122,6 +127,9 @@ while {[gets $stream text] >= 0} {
 }
 close $stream
 if {$summary eq {}} { fail "the testbench stopped before its end, see $log" }
+foreach name {beyond_width largest_advance in_flight} {
+    if {![info exists $name]} { fail "the testbench wrote no $name line" }
+}
 
 # recovery after steps
 # From the stated sample on, every raw of the segment stays within recovery_lsb of
@@ -148,12 +156,13 @@ dict for {segment entry} $segments {
         if {$position < $recover} continue
         incr checks(recovery)
         if {abs($code - $mean) <= $recovery_lsb} continue
-        if {$name in $listed} {
+        if {[list $name recovery] in $listed} {
             incr missed(recovery)
         } else {
             incr failures(recovery)
         }
-        incr case_failures($name)
+        set entry [list $name recovery]
+        incr case_failures($entry)
         puts stderr "logic_bench: recovery in $name: sample $position of segment $segment reads $code, settled [format %.2f $mean]"
     }
 }
@@ -171,16 +180,18 @@ foreach kind $kinds {
 if {[llength $latencies] == 0} { fail "raw_valid never rose after an enable" }
 if {$in_flight == 0} { fail "no sample caught a count in flight, so the skew was never tried" }
 
-foreach name $listed {
+foreach entry $listed {
+    lassign $entry name kind
     if {$name ni $cases} {
         puts stderr "logic_bench: listed case $name is not in $sequence"
-    } elseif {![info exists case_failures($name)]} {
-        puts stderr "logic_bench: listed case $name passes"
+    } elseif {![info exists case_failures($entry)]} {
+        puts stderr "logic_bench: listed $kind checks of $name pass"
     }
 }
-foreach name [lsort [array names case_failures]] {
-    set state [expr {$name in $listed ? "listed miss" : "failing"}]
-    puts stderr "logic_bench: $name, $case_failures($name) failed checks ($state)"
+foreach entry [lsort [array names case_failures]] {
+    lassign $entry name kind
+    set state [expr {$entry in $listed ? "listed miss" : "failing"}]
+    puts stderr "logic_bench: $name, $case_failures($entry) failed $kind checks ($state)"
 }
 
 set periods {}
