@@ -22,6 +22,7 @@ module nave_tally_logic (
   logic [21:0][5:0] counts;
   logic             run_clear_n;
   logic             run_pending;
+  logic             run_slow;
 
   // Tap counters
   for (genvar k = 0; k < 11; k++) begin : tap
@@ -51,6 +52,13 @@ module nave_tally_logic (
       run         <= run_pending;
     end
 
+  // Mode of the run
+  // slow may change as soon as en falls, while the last raws of the run are still
+  // on their way, so the correction takes the mode captured as run rises.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) run_slow <= 1'b0;
+    else if (run_pending && !run) run_slow <= slow;
+
   // Raw sum and correction
   nave_tally_raw tally (
     .clk,
@@ -64,7 +72,7 @@ module nave_tally_logic (
   nave_tally_correction correction (
     .clk,
     .rst_n,
-    .slow,
+    .slow       (run_slow),
     .raw,
     .raw_valid,
     .coef,
