@@ -10,6 +10,7 @@ CONFIG := signoff/nave_tally.toml
 include rtl/cosim.mk
 include rtl/model.mk
 include benches/logic.mk
+include benches/logic_bench.mk
 
 # typical tone on transistors
 all: build
