@@ -43,7 +43,7 @@ xtb10 ck10 0 0 vddd vddd tck10 sky130_fd_sc_hd__clkbuf_2
 ctl10 tck10 0 27f
 
 * nine levels over full scale, the converter's five DC inputs among them
-.param tstart=100n tlevel=260n
+.param tstart=100n tlevel=180n
 .param vstep={(vin_high - vin_low) / 8}
 vin vin_src 0 pwl(0 {vin_low} {tstart + tlevel} {vin_low}
 + {tstart + 1 * tlevel + 1n} {vin_low + 1 * vstep} {tstart + 2 * tlevel} {vin_low + 1 * vstep}
@@ -66,8 +66,11 @@ set num_threads=1
 save vin xcore.vring xcore.xring.tap0 xcore.xring.tap1 xcore.xring.tap2 xcore.xring.tap3
 + xcore.xring.tap4 xcore.xring.tap5 xcore.xring.tap6 xcore.xring.tap7 xcore.xring.tap8
 + xcore.xring.tap9 xcore.xring.tap10 tck0 tck1 tck2 tck3 tck4 tck5 tck6 tck7 tck8 tck9 tck10
+* The time step stays under 20 ps. At 50 ps the ring ran 1.1 % slow at fast_hot full
+* scale against the converter, whose logic events force finer steps. 20 ps reads 0.13 %
+* slow against a 5 ps run and takes half the time of 10 ps.
 let tstop = tstart + 9*tlevel
-tran 50p $&tstop
+tran 20p $&tstop 0 20p
 
 * levels
 * Each level settles for 60 ns, then vring is averaged and 8 periods of the ring's

@@ -21,7 +21,7 @@ the logic.
 
 | Pin | Direction | Function |
 |---|---|---|
-| vin | input | 0.000 to 0.340 V full scale, from 1 kohm |
+| vin | input | 0.050 to 0.340 V full scale, from 1 kohm |
 | ibias | input | 40 uA from the bench. Bias and follower run while it flows; removing it is the power-down |
 | en | input | high starts conversion, at least 1.3 us after ibias starts to flow; low stops the ring |
 | slow | input | 1 selects slow mode (25 MS/s), changed only while en is low |
@@ -40,7 +40,7 @@ testbench can open the loop by instancing the blocks itself.
 | Pin | Direction | Function |
 |---|---|---|
 | vdda, vssa | supply | analog supply, 1.62 to 1.98 V |
-| vin | input | analog input, 0.000 to 0.340 V full scale, from 1 kohm |
+| vin | input | analog input, 0.050 to 0.340 V full scale, from 1 kohm |
 | ibias | input | 40 uA from the bench into an NMOS diode |
 | slow | input | 1 selects slow mode, changed only while en is low |
 | run | input | from the logic, two clk edges after en; low holds tap 0 low |
@@ -68,20 +68,20 @@ The follower is a PMOS flipped-voltage follower folded through an NMOS cascode. 
 (pfet_01v8_hvt, four segments of 200/0.5 um, body at its source) senses vring at its
 source with vin at its gate, and its drain current (Ib1 - Ib2 = 80 uA) folds through M3
 (20/0.5 um, gate Vb) into Z, which drives the pass device M2 (pfet_01v8, four 300/0.5 um).
-So vring = vin + VSG1, with VSG1 near 1.0 V at tt, and the input range of 0.000 to
-0.340 V puts vring at 0.996 to 1.334 V at tt. M1's threshold flavour tracks the ring's
+So vring = vin + VSG1, with VSG1 near 1.0 V at tt, and the input range of 0.050 to
+0.340 V puts vring at 1.046 to 1.335 V at tt. M1's threshold flavour tracks the ring's
 PMOS, so vring moves up at slow_cold and down at fast_hot for the same input. Slow mode
 cuts three of M1's segments at their drains together with three quarters of the bias, so
 VSG1 and the ring's range hold.
 
-| Corner | vring at 0 V | vring at 0.340 V | vring at full scale + 5 % |
-|---|---|---|---|
-| tt | 0.996 V | 1.334 V | 1.351 V |
-| slow_cold | 1.152 V | 1.490 V | 1.507 V |
-| fast_hot | 0.859 V | 1.197 V | 1.213 V |
+| Corner | vring at 0.050 V | vring at 0.340 V |
+|---|---|---|
+| tt | 1.046 V | 1.335 V |
+| slow_cold | 1.203 V | 1.492 V |
+| fast_hot | 0.908 V | 1.196 V |
 
-The table comes from the headroom testbench (schematic follower, fast mode); slow mode
-lies within 1 mV of it.
+The table comes from the model testbench's ring run (drawn follower and ring, fast
+mode, no mismatch). Slow mode sits 0.7 to 1.0 mV higher (the same testbench's DC sweeps).
 
 The range was first 0.010 to 0.360 V, which left M2 with 92 mV across it at slow_cold at
 full scale + 5 %, below its Vdsat. M2 sits near its weak-inversion floor of Vdsat there,
@@ -230,8 +230,14 @@ d_cosim with Verilator (rtl/cosim.mk builds build/cosim/nave_tally_cosim.so).
 | nave_tally_cosim | simulation wrapper for d_cosim (15-bit input and 30-bit output vectors) |
 
 raw is valid from the second sample edge after run rises, because the first difference
-spans the ring's start. From en rising, run takes two clk edges and raw three more, so
-the first valid raw leaves the logic 5.5 periods after en.
+spans the ring's start. From en rising, run takes two clk edges and raw_valid rises at
+the sixth, so the first valid raw leaves the logic 5.05 to 5.95 periods after en,
+depending on where in the period en rises (logic testbench).
+
+The correction takes its mode from a flip-flop loaded with slow as run rises, not from
+the pin. slow may change as soon as en falls, and the last two raws of a run are still
+leaving then. The logic testbench first found them corrected with the new mode's
+scaling.
 
 ### Correction
 
@@ -257,6 +263,65 @@ degree-4 polynomial in u that, added to r, lands on that line. mid is the middle
 swept r and 2^shift the next power of two above half its range, so u stays within 1.
 A sweep file must declare its mode and number of points and end with an end line, so a
 truncated file is refused.
+
+## Real-number model
+
+rtl/model/nave_tally_core_model.sv stands in for the analog core and drives the same
+logic RTL in Verilator (rtl/model/nave_tally_model_bench.sv, `make model`). It reads
+like its equations. The follower is one pole at its closed-loop bandwidth f_bw followed
+by its DC transfer g(v), and the ring's phase phi, counted in edges, integrates its
+tuning curve f(vring):
+
+    vin_f' = 2 pi f_bw (vin + n(t) - vin_f)
+    vring  = g(vin_f)
+    phi'   = 22 f(vring)
+
+Edge e of the 22 tap-clock edges leaves when phi passes its measured phase theta_e
+(mod 22), and the tap clock changes level d_e + l_k later, where d_e is that edge's
+shifter and clock-buffer delay and l_k the tap clock's latency in the logic. g and f are
+natural cubic splines through nine measured points, g has one table for each mode, and
+n(t) is seeded white noise. The step is 20 ps, and an edge's crossing time is
+interpolated inside its step.
+
+| Parameter | Source, at the corner and mismatch sample of the run |
+|---|---|
+| g(v), fast mode | mean vring at nine DC inputs, core on transistors with the ring running (model_ring) |
+| g(v), slow mode | g in fast mode plus slow mode's difference from fast mode in DC sweeps of bias and follower under a resistive ring load (model_follower) |
+| f(vring) | the ring's own frequency at tap 0 at the same nine inputs (model_ring) |
+| theta_e, d_e | every tap and tap-clock crossing at mid-scale. Clock k's rise follows a rise of tap k+1 and its fall a fall of it, as the shifter's latch works (model_ring) |
+| f_bw | -3 dB point of vring over vin in .ac, both modes, resistive ring load (model_follower) |
+| n(t) | white, at the density that .noise gives for bias and follower over each mode's band, 10 kHz up (model_follower) |
+| l_k | tap-clock insertion delays from the flow, less the earliest (flow/tap_latency.txt) |
+
+What the model leaves out: the ring's own jitter (ngspice devices are silent in transient,
+so the noise is an estimate from .noise and white), the shifter delay's change with vring
+(d_e is taken at mid-scale, and a delay that moves slowly with the input only shifts the
+sample instants), and the ring's load step at run.
+
+The model testbench (benches/model.tcl) runs as one command testbench at each corner and
+mismatch sample. It simulates model_ring, model_follower and model_dc on transistors
+through signoff's netlists, writes the parameter file, and then runs the model: a
+33-level DC staircase in each mode and the Tcl fit, a -3 dBFS tone of 2048 samples in
+each mode through the fitted correction, and the five DC inputs of model_dc. model_dc is
+the whole converter on transistors (extracted ring and follower, schematic bias) at
+those five inputs. The agreement figure is the largest difference of mean raw codes,
+in percent of the transistors' full-scale code (top mean less bottom mean).
+
+We found that the ring's frequency depends on the simulator's time step. With a 50 ps
+limit the core alone ran 1.1 % slower at fast_hot full scale than in the whole
+converter, whose logic events force finer steps, and the model read 1.7 % FS low there.
+model_ring therefore limits the step to 20 ps, which lands within 0.13 % of a 5 ps run
+in half the time that a 10 ps limit takes.
+The CI ring testbench still runs at 50 ps, so its spans and counter margins carry this
+1 % of bias at fast_hot full scale (less at the other corners).
+
+### Records on the model
+
+`make records` runs the model testbench once at each corner without mismatch and then
+scripts/records.tcl on its parameters and fits: a 257-level fine-ramp INL before and
+after correction in both modes, 8192-point spectra of a -3 dBFS tone in both modes, and
+SNDR against oversampling ratio from them. `make plots` draws the datasheet's plots from
+those records (scripts/plots.gp).
 
 ## Verification
 
