@@ -7,7 +7,7 @@
 .include $ROOT/benches/fixture.spice
 
 * staircase over full scale
-.param settle=6 average=16
+.param settle=6 average=8
 .param tfirst={ten + 8 * period}
 .param tlevel={(settle + average) * period}
 .param vstep={(vin_high - vin_low) / 4}
