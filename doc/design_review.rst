@@ -31,8 +31,9 @@ it once it is built.
      - Each tap clock is taken from the latch node that tap k+1 pulls down, so the 22
        counters see 22 phases (see S1). The model will toggle each tap clock at its
        measured time.
-     - ``ring`` testbench, project row phase_spacing; the model comparison is not yet
-       built.
+     - ``ring`` testbench, project row phase_spacing. The model toggles each tap clock
+       at its measured phase and delay, and the ``model`` testbench compares its mean
+       codes with the whole converter's (row model_agree).
    * - R3
      - A fixed vring window at slow_cold gives an 8:1 tuning ratio and a bow that a
        degree-4 fit cannot take below the slow-mode row; a low-threshold M1 costs M2
@@ -40,7 +41,8 @@ it once it is built.
      - serious
      - M1 is pfet_01v8_hvt like the ring's PMOS, so vring tracks the corner.
      - Project row follower_headroom (``headroom`` testbench, every corner, both modes,
-       see F1); the model's slow-mode tone is not yet built.
+       see F1), and the ``model`` testbench's slow-mode tone (row model_slow), which
+       first missed at slow_cold and moved the bottom of the range (W1).
    * - R4
      - The bias start and the follower's slew and overshoot exceed 8 periods.
      - serious
@@ -67,7 +69,7 @@ it once it is built.
      - One multiply-add per register misses 10 ns at ss_n40C_1v60.
      - moderate
      - Two registers per Horner stage, with the multiply split in two halves.
-     - Not yet: the flow's setup slack at the slow Liberty corner.
+     - ``flow`` testbench, setup slack at ss_n40C_1v60 (row flow_setup).
    * - R8
      - Mirror flicker noise reaches the input through gm1 and exceeds 50 uVrms at
        fast_hot.
@@ -79,7 +81,9 @@ it once it is built.
        shows it because d_cosim samples every counter at one instant.
      - moderate
      - Per-tap offset budget of 0.2 of an edge spacing.
-     - Not yet: the flow's tap-clock latencies and the model runs that apply them.
+     - ``flow`` testbench writes each tap clock's insertion delay to
+       flow/tap_latency.txt, and the ``model`` testbench adds them to the tap-clock
+       edges at each corner.
    * - R10
      - CI time had no budget.
      - serious
@@ -145,7 +149,8 @@ change alone.
      - The first full difference after run leaves the logic 6 periods after en when en
        rises just after a clock edge, not 5.5.
      - minor
-     - The latency is given as 5.5 to 6 periods, by where en falls in the clock period.
+     - The latency is given by where en rises in the clock period. The logic testbench
+       measures 5.05 to 5.95 periods from en to the first valid raw.
      - ``startup`` testbench (it counts from en to the settled raw).
    * - E4
      - With ibias flowing and en low, the follower and the held ring draw 0.25 to
