@@ -33,6 +33,7 @@ set correction [fit::correction [fit::read_sweep $sweep]]
 # tone
 file mkdir [file join $folder tone_sine]
 fit::write_correction [file join $folder tone_sine correction.txt] $correction
+fit::write_correction_hex [file join $folder tone_sine correction.hex] $correction
 set place [simulate tone_sine]
 set plan [readback::plan [file join $place plan.txt]]
 set changes [vcd::read [file join $place codes.vcd]]

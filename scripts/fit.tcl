@@ -154,6 +154,15 @@ proc fit::write_correction {path result} {
     close $stream
 }
 
+# The same settings for the d_cosim logic: one 16-bit two's complement hex word a line
+proc fit::write_correction_hex {path result} {
+    set stream [open $path w]
+    foreach value [list {*}[dict get $result codes] [dict get $result mid] [dict get $result shift]] {
+        puts $stream [format %04x [expr {$value & 0xffff}]]
+    }
+    close $stream
+}
+
 # tclsh scripts/fit.tcl SWEEP CORRECTION
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {

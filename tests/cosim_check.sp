@@ -63,7 +63,14 @@ set num_threads=1
 let c4 = 3
 let mid = 229
 let shift = 3
-echo 0 0 0 0 $&c4 $&mid $&shift > correction.txt
+* c0 to c3 are 0, then c4, mid (0xe5) and shift in hex
+echo 0000 > correction.hex
+echo 0000 >> correction.hex
+echo 0000 >> correction.hex
+echo 0000 >> correction.hex
+echo 0003 >> correction.hex
+echo 00e5 >> correction.hex
+echo 0003 >> correction.hex
 
 save ck0 clk rst_n slow run rv yv r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10
 + y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15

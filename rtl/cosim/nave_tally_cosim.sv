@@ -24,39 +24,30 @@ module nave_tally_cosim (
   assign outputs = {raw, raw_valid, dout, dout_valid, run};
 
   // Correction settings
-  // One line in the run folder: c0 c1 c2 c3 c4 mid shift, decimal.
+  // correction.hex in the run folder holds c0 c1 c2 c3 c4 mid shift, one 16-bit hex
+  // word a line. It is read with $readmemh, because a file opened with $fopen made
+  // ngspice abort with a double free at the start of the transient in the d_cosim
+  // shim, even without $fclose. Without the file every setting stays 0.
   initial begin
-    int file, found;
+    logic [15:0] words [7];
     bit in_range;
-    int value [7];
 
+    foreach (words[i]) words[i] = '0;
+    $readmemh("correction.hex", words);
+    in_range = words[5][15:12] == 4'h0 && words[6][15:4] == 12'h000;
+    for (int i = 0; i < 5; i++) in_range = in_range && words[i][15:11] inside {5'h00, 5'h1f};
     coef  = '0;
     mid   = '0;
     shift = '0;
-    foreach (value[i]) value[i] = 0;
-
-    file = $fopen("correction.txt", "r");
-    if (file == 0) begin
-      $display("nave_tally_cosim: no correction.txt, coefficients, mid and shift are 0");
+    if (!in_range) begin
+      $display("nave_tally_cosim: correction.hex is out of range, coefficients, mid and shift are 0");
     end else begin
-      found = $fscanf(file, "%d %d %d %d %d %d %d", value[0], value[1], value[2],
-                      value[3], value[4], value[5], value[6]);
-      $fclose(file);
-      if (found != 7) begin
-        $display("nave_tally_cosim: correction.txt is not seven integers, coefficients, mid and shift are 0");
-      end else begin
-        $display("nave_tally_cosim: correction.txt c0 %0d c1 %0d c2 %0d c3 %0d c4 %0d mid %0d shift %0d",
-                 value[0], value[1], value[2], value[3], value[4], value[5], value[6]);
-        in_range = value[5] >= 0 && value[5] < 4096 && value[6] >= 0 && value[6] < 16;
-        for (int i = 0; i < 5; i++) in_range = in_range && value[i] >= -2048 && value[i] < 2048;
-        if (!in_range) begin
-          $display("nave_tally_cosim: correction.txt is out of range, coefficients, mid and shift are 0");
-        end else begin
-          for (int i = 0; i < 5; i++) coef[12*i +: 12] = value[i][11:0];
-          mid   = value[5][11:0];
-          shift = value[6][3:0];
-        end
-      end
+      for (int i = 0; i < 5; i++) coef[12*i +: 12] = words[i][11:0];
+      mid   = words[5][11:0];
+      shift = words[6][3:0];
+      $display("nave_tally_cosim: correction c0 %0d c1 %0d c2 %0d c3 %0d c4 %0d mid %0d shift %0d",
+               $signed(coef[11:0]), $signed(coef[23:12]), $signed(coef[35:24]),
+               $signed(coef[47:36]), $signed(coef[59:48]), mid, shift);
     end
   end
 

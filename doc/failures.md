@@ -50,7 +50,7 @@ best figure.
 
 | What failed | Cause | Fix |
 |---|---|---|
-| The model read 49.1 dB of slow-mode SNDR after correction at slow_cold, against the specification's 52 dB (model, no mismatch, range 0.004 to 0.340 V). Fast mode read 48.5 dB. | The ring's tuning curve at slow_cold bends hard near the bottom of the range, where vring sits near the PMOS threshold: 52 MHz at the bottom against 370 MHz at the top. The degree-4 correction left an SFDR of 49.7 dB. | The bottom of the range moved to 0.050 V. Rerunning the same parameters with the bottom at 0.040, 0.050, 0.070 and 0.100 V gave 55.4, 57.4, 58.8 and 60.6 dB in slow mode at slow_cold, but 0.070 V cost fast_hot 0.4 dB against 0.050 V. With the ring run again over the new range, slow mode reads 62.9 dB at slow_cold and 54.5 dB at fast_hot (model, no mismatch). |
+| The model read 49.1 dB of slow-mode SNDR after correction at slow_cold, against the specification's 52 dB (model, no mismatch, range 0.004 to 0.340 V). Fast mode read 48.5 dB. | The ring's tuning curve at slow_cold bends hard near the bottom of the range, where vring sits near the PMOS threshold: 52 MHz at the bottom against 340 MHz at the top. The degree-4 correction left an SFDR of 49.7 dB. | The bottom of the range moved to 0.050 V. Rerunning the same parameters with the bottom at 0.040, 0.050, 0.070 and 0.100 V gave 55.4, 57.4, 58.8 and 60.6 dB in slow mode at slow_cold, but 0.070 V cost fast_hot 0.4 dB against 0.050 V. With the ring run again over the new range, slow mode reads 62.9 dB at slow_cold and 54.5 dB at fast_hot (model, no mismatch). |
 | The model's mean codes at fast_hot read 1.7 % of full scale low at the top input against the whole converter (model, no mismatch). | The core-only ring run used ngspice's 50 ps step limit and ran the ring 1.1 % slow (372.8 against 376.9 MHz at 1.196 V). The converter's logic events force finer steps. | model_ring limits the step to 20 ps (376.56 MHz; 10 ps gave 376.95 and 5 ps 377.05 MHz). |
 | The logic testbench found the last two raws of a slow-mode run corrected with fast-mode scaling when slow changed just after en fell. | The correction read slow from the pin, and raws keep leaving for two clk edges after en falls. | The correction takes the mode from a flip-flop loaded as run rises. |
 
