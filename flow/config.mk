@@ -33,6 +33,10 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
+# The placer's routability passes took 1.5 to 3 minutes, and global routing found
+# no overflow without them.
+export GPL_ROUTABILITY_DRIVEN = 0
+
 # Timing repair
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
