@@ -11,6 +11,7 @@ include rtl/cosim.mk
 include rtl/model.mk
 include benches/logic.mk
 include benches/logic_bench.mk
+include flow/flow.mk
 
 # typical tone on transistors
 all: build

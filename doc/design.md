@@ -252,8 +252,8 @@ integers, a 24-bit accumulator starts at 32 c4 and each of c3 to c0 gives
 acc = sat(floor(acc d / 2^shift) + 32 c), and then dout = clamp(16 r + floor((acc + 8) / 16)).
 scripts/fit.tcl holds the same arithmetic bit for bit (fit::horner).
 
-In ngspice the coefficients, mid and shift reach the RTL's pins from correction.txt in
-the run folder, one line of seven integers (c0 c1 c2 c3 c4 mid shift).
+In ngspice the coefficients, mid and shift reach the RTL's pins from correction.hex in
+the run folder, seven 16-bit hex words (c0 c1 c2 c3 c4 mid shift), read with $readmemh.
 
 ## Fit
 
