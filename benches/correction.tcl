@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts fit.tcl]
 
-set latency 10
+set latency 27
 set codes_per_mode 2048
 set cases [file join $root tests cases]
 

@@ -3,7 +3,7 @@
 module correction_tb;
 
   localparam int Codes = 2048;
-  localparam int Drain = 14;
+  localparam int Drain = 31;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;

@@ -8,7 +8,7 @@ module logic_bench_tb;
   localparam real Pi       = 3.14159265358979;
   localparam int  Counters = 22;
   localparam int  History  = 32;
-  localparam int  Latency  = 10;
+  localparam int  Latency  = 27;
   localparam int  Cases    = 64;
   localparam real Skew     = 0.5;
   localparam real Slice    = 0.05;
@@ -291,7 +291,7 @@ module logic_bench_tb;
 
   always @(posedge raw_valid)
     if (enable_pending >= 0) begin
-      if (!check(FirstRaw, case_index, enable_pending == 6))
+      if (!check(FirstRaw, case_index, enable_pending == 8))
         describe(FirstRaw, case_index,
                  $sformatf("raw_valid rose at sample edge %0d after en", enable_pending));
       $fdisplay(log_file, "latency %s %0.4f %0d", case_names[case_index],
@@ -333,14 +333,14 @@ module logic_bench_tb;
       for (int c = 0; c < Counters; c++) seen_error[s][c] = 0;
     end
 
-    if (m < 3) return;
+    if (m < 5) return;
 
     // raw against the edge count
-    expect_valid = !cleared && seen_run[slot(m-3)] && seen_run[slot(m-2)]
-                   && !seen_reset[slot(m-2)] && !seen_reset[slot(m-1)] && !seen_reset[s];
+    expect_valid = !cleared && seen_run[slot(m-5)] && seen_run[slot(m-4)] && !seen_reset[slot(m-4)]
+                   && !seen_reset[slot(m-3)] && !seen_reset[slot(m-2)] && !seen_reset[slot(m-1)] && !seen_reset[s];
     seen_expect[s] = expect_valid;
     seen_raw[s]    = int'(raw);
-    case_id = seen_case[slot(m-2)];
+    case_id = seen_case[slot(m-4)];
     if (!check(Valid, case_id, raw_valid == expect_valid))
       describe(Valid, case_id, $sformatf("raw_valid %0d", raw_valid));
     if (!check(Valid, case_id, skewed_raw_valid == expect_valid))
@@ -350,7 +350,7 @@ module logic_bench_tb;
       sum  = 0;
       fits = 1'b1;
       for (int c = 0; c < Counters; c++) begin
-        advance = int'(seen_total[slot(m-2)][c]) - int'(seen_total[slot(m-3)][c]);
+        advance = int'(seen_total[slot(m-4)][c]) - int'(seen_total[slot(m-5)][c]);
         if (advance > largest_advance) largest_advance = advance;
         if (advance >= 64) fits = 1'b0;
         sum += advance;
@@ -360,13 +360,13 @@ module logic_bench_tb;
       end else begin
         if (!check(RawCount, case_id, int'(raw) == sum))
           describe(RawCount, case_id, $sformatf("raw %0d, edges %0d", raw, sum));
-        $fdisplay(log_file, "sample %0d %0d %0d", seen_segment[slot(m-2)],
-                  m - 2 - seen_first[slot(m-2)], raw);
+        $fdisplay(log_file, "sample %0d %0d %0d", seen_segment[slot(m-4)],
+                  m - 4 - seen_first[slot(m-4)], raw);
 
         // The skewed raw differs from the count only by the two samples' own errors.
         error_sum = 0;
         for (int c = 0; c < Counters; c++)
-          error_sum += seen_error[slot(m-2)][c] - seen_error[slot(m-3)][c];
+          error_sum += seen_error[slot(m-4)][c] - seen_error[slot(m-5)][c];
         if (!check(SkewRaw, case_id, int'(skewed_raw) == sum + error_sum))
           describe(SkewRaw, case_id, $sformatf("skewed raw %0d, edges %0d, sample errors %0d",
                                                skewed_raw, sum, error_sum));
@@ -374,33 +374,33 @@ module logic_bench_tb;
         // Over a run of valid samples the errors telescope, so no edge is lost for good.
         if (!window_open) begin
           window_open       = 1'b1;
-          window_start      = m - 3;
+          window_start      = m - 5;
           window_difference = 0;
-          for (int c = 0; c < Counters; c++) window_error[c] = seen_error[slot(m-3)][c];
+          for (int c = 0; c < Counters; c++) window_error[c] = seen_error[slot(m-5)][c];
         end
         window_difference += int'(skewed_raw) - sum;
         telescoped = 0;
-        for (int c = 0; c < Counters; c++) telescoped += seen_error[slot(m-2)][c] - window_error[c];
+        for (int c = 0; c < Counters; c++) telescoped += seen_error[slot(m-4)][c] - window_error[c];
         held = window_difference == telescoped && window_difference <= Counters
                && window_difference >= -Counters;
         if (!check(SkewWindow, case_id, held))
           describe(SkewWindow, case_id, $sformatf("skewed raw ahead of the count by %0d over %0d samples",
-                                                  window_difference, m - 2 - window_start));
+                                                  window_difference, m - 4 - window_start));
       end
     end else begin
       window_open = 1'b0;
     end
 
     // dout against the correction of raw, 10 periods later
-    if (m < Latency + 3) return;
+    if (m < Latency + 5) return;
     expect_dout = !cleared && seen_expect[slot(m-Latency)];
     for (int n = m - Latency + 1; n < m; n++) if (seen_reset[slot(n)]) expect_dout = 1'b0;
     if (seen_reset[s]) expect_dout = 1'b0;
-    case_id = seen_case[slot(m-Latency-2)];
+    case_id = seen_case[slot(m-Latency-4)];
     if (!check(Valid, case_id, dout_valid == expect_dout))
       describe(Valid, case_id, $sformatf("dout_valid %0d", dout_valid));
     if (expect_dout) begin
-      expected_dout = correct(seen_raw[slot(m-Latency)], seen_slow[slot(m-Latency-2)]);
+      expected_dout = correct(seen_raw[slot(m-Latency)], seen_slow[slot(m-Latency-4)]);
       if (!check(DoutCode, case_id, int'(dout) == expected_dout))
         describe(DoutCode, case_id, $sformatf("dout %0d for raw %0d, expected %0d", dout,
                                               seen_raw[slot(m-Latency)], expected_dout));
@@ -514,7 +514,7 @@ module logic_bench_tb;
     $fclose(file);
 
     // Drain the pipeline
-    #((Latency + 6) * period);
+    #((Latency + 8) * period);
 
     // Summary
     for (int k = 0; k < Kinds; k++)

@@ -80,7 +80,7 @@ foreach mode {fast slow} slow {0 1} {
 set samples 2048
 set cycles 23
 set amplitude [expr {($vin_high - $vin_low) / 2.0 * pow(10, -3 / 20.0)}]
-set latency 10
+set latency 27
 foreach mode {fast slow} slow {0 1} {
     set rate [expr {$slow ? 25e6 : 100e6}]
     set band [expr {$rate / 16.0}]

@@ -7,7 +7,7 @@
 .include $ROOT/benches/fixture.spice
 
 * Three cycles in 256 samples keep the tone on a bin (1.171875 MHz at 100 MS/s).
-.param cycles=3 samples=256 latency=10
+.param cycles=3 samples=256 latency=27
 .param frequency={cycles / (samples * period)}
 .param amplitude={(vin_high - vin_low) / 4}
 .param tfirst={ten + 16 * period}

@@ -272,3 +272,67 @@ What held up in that review: M2's headroom (56.7 mV at slow_cold in fast mode, 6
 slow mode), every other headroom figure (142 mV or more), the fast-mode loop margins
 (57.6 deg or more), noise, the start-up row at slow_cold in slow mode (6 periods) and the
 drawn ring's span at fast_hot (60.7 edges with the range starting at 0.000 V).
+
+Review of the range move, the model and the logic timing
+--------------------------------------------------------
+
+Moving the bottom of the input range to 0.050 V (doc/failures.md) and pipelining the
+logic to close its timing at ss_n40C_1v60 changed the pin table and the latencies, so
+both were reviewed against the specification and the locked limits. The range move was
+reviewed with simulations at the three corners. The logic findings come from the flow's
+timing reports and the logic testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The span of the ring over full scale falls to 53.5 edges at fast_hot, 55.5 at tt
+       and 57.6 at slow_cold, against the 60 edges that R1 aimed at.
+     - minor
+     - Accepted. The row's 32 edges hold, and the model's SNDR rows hold in both modes
+       at every corner with the new range.
+     - ``ring`` testbench (ring_span) and the ``model`` testbench.
+   * - W2
+     - ngspice's default step limit of 50 ps runs the ring 1.1 % slow at fast_hot at the
+       top of the range, so a tuning curve taken with it disagrees with the converter.
+     - moderate
+     - model_ring limits the step to 20 ps. The ring testbench keeps 50 ps, so its
+       frequencies at fast_hot read about 1 % low.
+     - ``model`` testbench, model_agree at every corner and sample.
+   * - W3
+     - A mode change just after en fell corrected the last two raws of a run with the
+       new mode's scaling.
+     - moderate
+     - The correction takes the mode from a flip-flop loaded as run rises.
+     - ``logic`` testbench (slow sequences).
+   * - W4
+     - The tap counters needed 5.9 ns at ss_n40C_1v60 against the ring's shortest tap
+       period of 2.57 to 2.81 ns, and the raw sum and every Horner step missed 10 ns by
+       up to 7.2 ns.
+     - major
+     - A counter with its next step registered one edge ahead, a three-stage adder tree
+       and six registers per Horner step (doc/design.md). The flow times each tap clock
+       at a period 5 to 8 % below the ring's shortest.
+     - ``flow`` testbench (flow_setup at ss, tt and ff) and ``ring`` (counter_margin).
+   * - W5
+     - The Gray decode now sits ahead of the resolution register, which shortens the
+       time a metastable sample has to resolve.
+     - minor
+     - The flow holds the decode to half a period, so 5 ns are left to resolve, the
+       plan's budget.
+     - ``flow`` testbench (a max_delay constraint in flow/nave_tally_logic.sdc).
+   * - W6
+     - With raw 4 periods after its newer sample edge, the first valid raw leaves the
+       logic 7.05 to 7.95 periods after en, so the start-up row reads 8 periods, the
+       limit, with no margin.
+     - moderate
+     - Accepted for now. The row holds at its limit at every corner. Another period
+       can only come from the adder tree, which needs three stages at ss.
+     - ``startup`` testbench (every corner, both modes) and the ``logic`` testbench
+       (first_raw_periods).

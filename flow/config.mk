@@ -30,7 +30,7 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan and placement
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 
 # The placer's routability passes took 1.5 to 3 minutes, and global routing found
@@ -39,7 +39,7 @@ export GPL_ROUTABILITY_DRIVEN = 0
 
 # Timing repair
 export HOLD_SLACK_MARGIN = 0.05
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.30
 export SKIP_LAST_GASP = 1
 
 # Timing is repaired once, after the clock tree, to keep the run near 10 minutes.

@@ -11,10 +11,9 @@ namespace eval flow {
     ff_cold ff_n40C_1v95 fast_hot  {hold}
   }
 
-  # Power is taken with the tap clocks at the ring's highest frequency at tt. Its shortest
-  # tap period, at full scale + 5 %, is 1.687 times the 1.60 ns timed period (ring testbench
-  # on the extracted ring).
-  variable ring_period_tt 2.70
+  # Power is taken with the tap clocks at the ring's highest frequency at tt, its shortest
+  # tap period at full scale + 5 % (ring testbench at tt).
+  variable ring_period_tt 2.72
 }
 
 # Tap-clock periods by corner name
@@ -105,6 +104,33 @@ proc flow::write_latencies {file run latencies} {
   close $stream
 }
 
+# Largest change of a tap offset against a committed latency file, ps
+proc flow::latency_change {file latencies} {
+  if {![file readable $file]} { error "no committed latency file $file" }
+  set stream [open $file r]
+  set text [read $stream]
+  close $stream
+  set change 0.0
+  set found {}
+  foreach line [split $text \n] {
+    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+    set corner [lindex $line 0]
+    set offsets [lrange $line 1 end]
+    if {![dict exists $latencies $corner] || [llength $offsets] != 11} {
+      error "cannot read latency line '$line' in $file"
+    }
+    foreach old $offsets new [dict get $latencies $corner] {
+      if {![string is double -strict $old]} { error "cannot read latency line '$line' in $file" }
+      set change [expr {max($change, abs($new - $old) * 1e3)}]
+    }
+    lappend found $corner
+  }
+  foreach corner [dict keys $latencies] {
+    if {$corner ni $found} { error "$file has no line for $corner" }
+  }
+  return [format %.1f $change]
+}
+
 proc flow::main {} {
   variable root
   variable corners
@@ -184,8 +210,11 @@ proc flow::main {} {
   dict set figures area_um2 [figure $routed area_um2]
   dict set figures cell_count [figure $routed cell_count]
 
+  # The model reads the committed latencies, so a run writes its own beside its
+  # reports and prints how far they have moved. make flow commits them.
   set shown [expr {[string first $root/ $run/] == 0 ? [string range $run [string length $root/] end] : $run}]
-  write_latencies [file join $root flow tap_latency.txt] $shown $latencies
+  write_latencies [file join $run tap_latency.txt] $shown $latencies
+  dict set figures tap_latency_change_ps [latency_change [file join $root flow tap_latency.txt] $latencies]
 
   foreach name {route_violations setup_slack_ns hold_slack_ns area_um2 cell_count power_mw} {
     puts "$name = [dict get $figures $name]"

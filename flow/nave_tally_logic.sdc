@@ -44,6 +44,14 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 set_max_delay -ignore_clock_latency [expr {0.75 * $tap_period}] -from $tap_clocks -to [get_clocks clk]
 set_false_path -hold -from $tap_clocks -to [get_clocks clk]
 
+# Gray decode ahead of the resolution register
+# The decode is held to half a clk period, which leaves the other half for a
+# metastable sample to resolve.
+set sampled [get_cells tally.sampled*]
+set resolved [get_cells tally.resolved*]
+if {![llength $sampled] || ![llength $resolved]} { error "no sample or resolution registers found" }
+set_max_delay [expr {$clk_period / 2}] -from $sampled -to $resolved
+
 # Reset release in the tap counters
 # rst_n is released while run is low and the ring is held, and run rises two clk edges
 # later, so no tap edge comes near the release. It only has to arrive within one clk period.

@@ -47,11 +47,22 @@ if {[info exists ::env(POWER)]} {
           -density [expr {$tap_frequency / 2}]
       }
     }
+    # The odd-count flag toggles on every edge, the step flags about every second
+    # edge and the lowest-bit flags with bits 5 to 1.
     foreach pin $outputs {
-      if {![regexp {count\[(\d)\]} [get_full_name $pin] -> bit]} {
-        error "[get_full_name $pin] is no counter bit"
+      set name [get_full_name $pin]
+      if {[regexp {count\[(\d)\]} $name -> bit]} {
+        set density [expr {$tap_frequency / 2 ** min($bit + 1, 5)}]
+      } elseif {[regexp {\.odd\$} $name]} {
+        set density $tap_frequency
+      } elseif {[regexp {\.step_(one|high)\$} $name]} {
+        set density [expr {$tap_frequency / 2}]
+      } elseif {[regexp {\.lowest\[\d\]\$} $name]} {
+        set density [expr {$tap_frequency / 4}]
+      } else {
+        error "$name is no counter register"
       }
-      set_power_activity -pins $pin -density [expr {$tap_frequency / 2 ** min($bit + 1, 5)}]
+      set_power_activity -pins $pin -density $density
     }
   }
 
@@ -74,10 +85,10 @@ puts "setup_slack = [format %.4f [worst_slack -max]]"
 puts "hold_slack = [format %.4f [worst_slack -min]]"
 
 # Insertion delays
-# Every tap clocks 12 counter bits, and the sample register takes all 132 of them.
+# Every tap clocks two counters of 13 flip-flops, and the sample register takes the 132 count bits.
 foreach clock $tap_clocks {
   lassign [clock_insertion $clock] delay count
-  if {$count != 12} { error "[get_full_name $clock] clocks $count registers, not 12" }
+  if {$count != 26} { error "[get_full_name $clock] clocks $count registers, not 26" }
   puts "tap_latency_[string range [get_full_name $clock] 2 end] = [format %.4f $delay]"
 }
 lassign [capture_insertion $tap_clocks [get_clocks clk]] delay count

@@ -1,5 +1,5 @@
 // Adds a degree-4 correction to raw, evaluated by Horner's rule in integers with
-// two registers per multiply-add, so dout leaves 10 clk periods after raw.
+// six registers per multiply-add, so dout leaves 27 clk periods after raw.
 // With r = raw in slow mode or 4 raw in fast mode and d = r - mid, a 24-bit accumulator
 // starts at c4 * 32, and c3, c2, c1 and c0 in turn give
 // acc = sat(floor(acc * d / 2^shift) + c * 32), where sat clamps to -2^23 .. 2^23 - 1.
@@ -25,8 +25,28 @@ module nave_tally_correction (
   logic signed [23:0] accumulator [Steps + 1];
   logic signed [13:0] difference  [Steps + 1];
   logic               valid       [Steps + 1];
-  logic signed [24:0] rounded;
+  logic signed [20:0] rounded;
+  logic [13:0]        base;
+  logic               base_valid;
   logic signed [25:0] corrected;
+
+  // Settings register
+  // coef, mid and shift are held while the converter runs. They are registered
+  // here, so no path through the multipliers starts at a pin.
+  logic [59:0] coef_held;
+  logic [11:0] mid_held;
+  logic [3:0]  shift_held;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      coef_held  <= '0;
+      mid_held   <= '0;
+      shift_held <= '0;
+    end else begin
+      coef_held  <= coef;
+      mid_held   <= mid;
+      shift_held <= shift;
+    end
 
   // Input register
   assign scaled = slow ? {2'b00, raw} : {raw, 2'b00};
@@ -36,11 +56,11 @@ module nave_tally_correction (
       difference[0] <= '0;
       valid[0]      <= 1'b0;
     end else begin
-      difference[0] <= $signed({1'b0, scaled}) - $signed({2'b00, mid});
+      difference[0] <= $signed({1'b0, scaled}) - $signed({2'b00, mid_held});
       valid[0]      <= raw_valid;
     end
 
-  assign accumulator[0] = 24'($signed(coef[59:48])) <<< 5;
+  assign accumulator[0] = 24'($signed(coef_held[59:48])) <<< 5;
 
   // Horner steps, c3 down to c0
   for (genvar s = 0; s < Steps; s++) begin : step
@@ -50,17 +70,27 @@ module nave_tally_correction (
       .accumulator_in  (accumulator[s]),
       .difference_in   (difference[s]),
       .valid_in        (valid[s]),
-      .coefficient     ($signed(coef[12*(Steps-1-s) +: 12])),
-      .shift,
+      .coefficient     ($signed(coef_held[12*(Steps-1-s) +: 12])),
+      .shift           (shift_held),
       .accumulator_out (accumulator[s + 1]),
       .difference_out  (difference[s + 1]),
       .valid_out       (valid[s + 1])
     );
   end
 
-  // Output register
-  assign rounded   = (25'(accumulator[Steps]) + 25'sd8) >>> 4;
-  assign corrected = ((26'($signed({2'b00, mid})) + 26'(difference[Steps])) <<< 4) + 26'(rounded);
+  // Rounding, then the output register
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      rounded    <= '0;
+      base       <= '0;
+      base_valid <= 1'b0;
+    end else begin
+      rounded    <= 21'((25'(accumulator[Steps]) + 25'sd8) >>> 4);
+      base       <= 14'($signed({2'b00, mid_held}) + difference[Steps]);
+      base_valid <= valid[Steps];
+    end
+
+  assign corrected = (26'(base) <<< 4) + 26'(rounded);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -70,7 +100,7 @@ module nave_tally_correction (
       if (corrected < 0) dout <= '0;
       else if (corrected > 26'sd65535) dout <= 16'hffff;
       else dout <= corrected[15:0];
-      dout_valid <= valid[Steps];
+      dout_valid <= base_valid;
     end
 
 endmodule

@@ -1,8 +1,9 @@
 // Samples the 22 tap counters on clk and sums their advances into raw. The
-// counts are taken asynchronously, held one full period to resolve, decoded
-// from Gray, and differenced modulo 64 against the previous sample before a
-// balanced adder tree. raw_valid is asserted only for a difference whose two
-// sample edges both saw run high, which drops the period in which the ring starts.
+// counts are taken asynchronously, decoded from Gray on their way into the
+// resolution register, differenced modulo 64 against the previous sample and
+// summed in two registered halves. raw_valid is asserted only for a difference
+// whose two sample edges both saw run high, which drops the period in which the
+// ring starts.
 
 module nave_tally_raw (
   input  logic             clk,
@@ -18,11 +19,16 @@ module nave_tally_raw (
   localparam int Taps = 22;
 
   logic [21:0][5:0] sampled, resolved, previous;
-  logic [21:0][5:0] current, advance;
+  logic [21:0][5:0] advance;
+  logic [7:0][7:0]  triple, next_triple;
+  logic [2:0][9:0]  group;
   logic             run_sampled, run_resolved, run_previous;
-  logic [10:0]      sum;
+  logic             triple_valid, group_valid;
 
   // Sample and resolution registers
+  // The Gray decode sits in front of the resolution register to save a period of
+  // latency. The flow holds it to half a period, which leaves the other half for a
+  // metastable sample to resolve.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       sampled      <= '0;
@@ -31,38 +37,47 @@ module nave_tally_raw (
       run_resolved <= 1'b0;
     end else begin
       sampled      <= counts;
-      resolved     <= sampled;
       run_sampled  <= run;
+      for (int k = 0; k < Taps; k++) resolved[k] <= gray_to_binary(sampled[k]);
       run_resolved <= run_sampled;
     end
 
-  // Decode and difference
-  always_comb
-    for (int k = 0; k < Taps; k++) begin
-      current[k] = gray_to_binary(resolved[k]);
-      advance[k] = current[k] - previous[k];
-    end
-
-  // Adder tree
+  // Differences, summed three taps a group
   always_comb begin
-    logic [10:0] node [1:2*Taps-1];
-    for (int k = 0; k < Taps; k++) node[Taps + k] = {5'd0, advance[k]};
-    for (int n = Taps - 1; n >= 1; n--) node[n] = node[2*n] + node[2*n + 1];
-    sum = node[1];
+    for (int k = 0; k < Taps; k++) advance[k] = resolved[k] - previous[k];
+    for (int g = 0; g < 8; g++) begin
+      next_triple[g] = '0;
+      for (int k = 3 * g; k < 3 * g + 3 && k < Taps; k++) next_triple[g] += 8'(advance[k]);
+    end
   end
 
-  // Raw register
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       previous     <= '0;
       run_previous <= 1'b0;
-      raw          <= '0;
-      raw_valid    <= 1'b0;
+      triple       <= '0;
+      triple_valid <= 1'b0;
     end else begin
-      previous     <= current;
+      previous     <= resolved;
       run_previous <= run_resolved;
-      raw          <= sum;
-      raw_valid    <= run_resolved & run_previous;
+      triple       <= next_triple;
+      triple_valid <= run_resolved & run_previous;
+    end
+
+  // Adder tree, then the raw register
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      group       <= '0;
+      group_valid <= 1'b0;
+      raw         <= '0;
+      raw_valid   <= 1'b0;
+    end else begin
+      group[0]    <= 10'(triple[0]) + 10'(triple[1]) + 10'(triple[2]);
+      group[1]    <= 10'(triple[3]) + 10'(triple[4]) + 10'(triple[5]);
+      group[2]    <= 10'(triple[6]) + 10'(triple[7]);
+      group_valid <= triple_valid;
+      raw         <= 11'(group[0]) + 11'(group[1]) + 11'(group[2]);
+      raw_valid   <= group_valid;
     end
 
 endmodule

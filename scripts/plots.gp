@@ -4,7 +4,7 @@
 records = ARG1
 doc = ARG2
 run(corner) = sprintf("%s/%s/run/spec/model/%s", records, corner, corner)
-set terminal pngcairo size 640,400 font "sans,9"
+set terminal pngcairo size 640,400 font "sans,9" noenhanced
 set grid
 set key top right
 

@@ -45,6 +45,7 @@ proc line {xs ys} {
 set lead 24
 set settle 8
 set steps 257
+set latency 27
 foreach mode {fast slow} slow {0 1} average {64 32} scale {4 1} {
     set stimulus [list "dc $vin_low $lead"]
     set vins {}
@@ -53,13 +54,15 @@ foreach mode {fast slow} slow {0 1} average {64 32} scale {4 1} {
         lappend vins $vin
         lappend stimulus "dc $vin [expr {$settle + $average}]"
     }
+    # The correction's latency runs past the last level.
+    lappend stimulus "dc $vin_high 32"
     set records [model::run $binary $parameters $out ramp_$mode $slow $stimulus $vin_mid [file join $run correction_$mode.txt]]
     set raws {}
     set corrected {}
     for {set level 0} {$level < $steps} {incr level} {
         set first [expr {$lead + $level * ($settle + $average) + $settle}]
         lappend raws [stats::mean [model::column $records $first $average raw]]
-        lappend corrected [expr {[stats::mean [model::column $records [expr {$first + 10}] $average dout]] / 16.0 / $scale}]
+        lappend corrected [expr {[stats::mean [model::column $records [expr {$first + $latency}] $average dout]] / 16.0 / $scale}]
     }
     lassign [line $vins $raws] offset gain
     set span [expr {$gain * ($vin_high - $vin_low)}]
@@ -96,7 +99,7 @@ foreach mode {fast slow} slow {0 1} {
     set records [model::run $binary $parameters $out tone_$mode $slow $stimulus $vin_mid [file join $run correction_$mode.txt]]
     set first [expr {$lead + 32}]
     set raw [model::column $records $first $samples raw]
-    set dout [model::column $records [expr {$first + 10}] $samples dout]
+    set dout [model::column $records [expr {$first + $latency}] $samples dout]
     foreach name {before after} codes [list $raw $dout] {
         set power($name) [spectrum::bins $codes]
         set result [spectrum::analyse $codes $rate $tone [expr {$rate / 16.0}]]

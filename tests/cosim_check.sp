@@ -74,7 +74,7 @@ echo 0003 >> correction.hex
 
 save ck0 clk rst_n slow run rv yv r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10
 + y0 y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15
-tran 10p 200n
+tran 10p 400n
 
 let rawcode = r0 + 2*r1 + 4*r2 + 8*r3 + 16*r4 + 32*r5 + 64*r6 + 128*r7 + 256*r8
 + + 512*r9 + 1024*r10
@@ -93,7 +93,7 @@ meas tran raw_valid_rise when rv=0.5 rise=1
 meas tran dout_valid_rise when yv=0.5 rise=1
 
 * raw against the edge count
-* Codes are read midway between clk edges, 13 valid raws and, 100 ns later, the
+* Codes are read midway between clk edges, 13 valid raws and, 270 ns later, the
 * douts of the first three.
 let raw_error = 0
 let dout_error = 0
@@ -104,7 +104,7 @@ if slow_level > half
 end
 let n = 0
 repeat 13
-  let at_raw = 70n + n*10n
+  let at_raw = 90n + n*10n
   meas tran raw_now find rawcode at=$&at_raw
   meas tran raw_valid_now find rv at=$&at_raw
   if raw_valid_now < 0.5
@@ -116,7 +116,7 @@ repeat 13
 
   * dout against the integer rule
   if n < 3
-    let at_dout = at_raw + 100n
+    let at_dout = at_raw + 270n
     meas tran dout_now find doutcode at=$&at_dout
     meas tran dout_valid_now find yv at=$&at_dout
     if dout_valid_now < 0.5

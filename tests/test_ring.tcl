@@ -42,8 +42,8 @@ proc ring_lines {frequencies moved} {
 
 check ring_margin_and_spacing {
     set values [ring_post [ring_log ring [ring_lines {1 2 3 4 5 6 7 8 9} 5]] tt]
-    # 2.4 ns against the 1.6 ns timed at tt
-    expect {[dict get $values counter_margin_pct] == 50.000} "margin [dict get $values counter_margin_pct]"
+    # 2.4 ns against the 2.6 ns timed at tt
+    expect {[dict get $values counter_margin_pct] == -7.692} "margin [dict get $values counter_margin_pct]"
     expect {[dict get $values phase_spacing_min] == 0.7500} "closest [dict get $values phase_spacing_min]"
     expect {[dict get $values phase_spacing_max] == 1.2500} "widest [dict get $values phase_spacing_max]"
     expect {[dict get $values monotonic] == 1} "monotonic"

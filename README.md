@@ -77,7 +77,8 @@ at, and is listed in signoff/pending.
 
 The project needs the sign-off command `signoff`, which is installed on this machine
 with ngspice 45, xschem, Verilator, Icarus Verilog, Magic, netgen, KLayout
-(its Python module in $PYTHON_EXE) and the SKY130 PDK under $PDK_ROOT.
+(its Python module in $PYTHON_EXE), OpenROAD-flow-scripts under $FLOW_HOME with Yosys,
+OpenROAD and OpenSTA, and the SKY130 PDK under $PDK_ROOT.
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF
 OPEN has failed only on rows listed in signoff/pending.
 
@@ -91,6 +92,12 @@ OPEN has failed only on rows listed in signoff/pending.
 | `make crossings` | each block's shortest testbench at the corner crossings |
 | `make mismatch` | mid-scale spread over ten fixed mismatch seeds at slow_cold in fast mode |
 | `make reltol` | the ring's start and the start-up row at reltol 1e-3 and 1e-4 |
+| `make model` | builds the real-number model of the core around the logic in Verilator |
+| `make records` | the model testbench at each corner, then the fine-ramp INL, 8192-point spectra and SNDR against oversampling ratio (build/records) |
+| `make plots` | the datasheet's plots from build/records (needs gnuplot) |
+| `make flow` | the logic through the stock OpenROAD flow and sign-off timing, and commits the tap-clock latencies to flow/tap_latency.txt |
+| `make flow-png` | doc/logic_layout.png from the routed logic |
+| `make logic-bench`, `make correction`, `make reset` | the logic testbenches outside signoff |
 
 CI (`.ci/run`) installs what it needs and calls `make test`.
 
@@ -98,11 +105,11 @@ CI (`.ci/run`) installs what it needs and calls `make test`.
 |---|---|
 | cells/ | xschem leaf schematics: bias, fvf, lshift |
 | spice/ | hand-written levels above them: ring, core, logic, adc |
-| rtl/ | SystemVerilog logic and the d_cosim wrapper |
-| benches/ | ngspice testbenches, named as the figures they print |
-| scripts/ | Tcl read-back, statistics, spectrum, loop and noise sums, the correction fit, the finger merge, and the layout pictures (KLayout) |
+| rtl/ | SystemVerilog logic, the d_cosim wrapper and the real-number model of the core (rtl/model) |
+| benches/ | ngspice testbenches, named as the figures they print, and the logic testbenches |
+| scripts/ | Tcl read-back, statistics, spectrum, loop and noise sums, the correction fit, the model's parameters and records, the finger merge, the layout pictures (KLayout) and the datasheet plots (gnuplot) |
 | tests/ | the project's own tests, their cases, the planted faults and the cosim check |
-| flow/ | the periods at which the tap-clock counters are timed |
+| flow/ | the OpenROAD flow script, its constraints, the tap-clock periods and the tap-clock latencies it measured |
 | layout/ | Magic scripts of the drawn blocks: fvf, ring |
 | signoff/ | the sign-off configurations (converter, fvf, ring), the locked limits and the pending list |
 | doc/ | design notes, design review findings and design failures |

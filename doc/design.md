@@ -27,8 +27,9 @@ the logic.
 | slow | input | 1 selects slow mode (25 MS/s), changed only while en is low |
 | clk | input | sample clock at Fs |
 | rst_n | input | asynchronous reset of the logic, released before en rises |
-| raw[10:0], raw_valid | output | raw sum, one LSB per ring edge |
-| dout[15:0], dout_valid | output | corrected code, 10 periods after raw |
+| coef[59:0], mid[11:0], shift[3:0] | input | correction settings of the part (c4 to c0, 12 bits each), changed only while en is low |
+| raw[10:0], raw_valid | output | raw sum, one LSB per ring edge, 4 periods after its newer sample edge |
+| dout[15:0], dout_valid | output | corrected code, 27 periods after raw |
 | vdda, vddd | supply | 1.62 to 1.98 V |
 
 ## Analog core
@@ -223,16 +224,37 @@ d_cosim with Verilator (rtl/cosim.mk builds build/cosim/nave_tally_cosim.so).
 
 | Module | Function |
 |---|---|
-| nave_tally_counter | 6-bit Gray counter on one edge of a tap clock, state in flip-flops |
-| nave_tally_raw | sample register, one period of resolution, Gray to binary, difference modulo 64, adder tree, raw register |
-| nave_tally_correction | pipelined Horner correction, two registers per multiply-add |
+| nave_tally_counter | 6-bit Gray counter on one edge of a tap clock, state and next step in flip-flops |
+| nave_tally_raw | sample register, Gray to binary into the resolution register, difference modulo 64, three-stage adder tree, raw register |
+| nave_tally_horner_step | one multiply-add of the correction over six registers |
+| nave_tally_correction | settings register, pipelined Horner correction, rounding and output register |
 | nave_tally_logic | top: 22 counters, run synchroniser, raw, correction |
 | nave_tally_cosim | simulation wrapper for d_cosim (15-bit input and 30-bit output vectors) |
 
 raw is valid from the second sample edge after run rises, because the first difference
 spans the ring's start. From en rising, run takes two clk edges and raw_valid rises at
-the sixth, so the first valid raw leaves the logic 5.05 to 5.95 periods after en,
+the eighth, so the first valid raw leaves the logic 7.05 to 7.95 periods after en,
 depending on where in the period en rises (logic testbench).
+
+The counters must keep up with the ring's shortest tap period, 2.57 to 2.81 ns over
+the corners, in the kit's ss_n40C_1v60 library. Beside its six Gray bits, each counter
+holds an odd-count flag, two step flags and the one-hot position of the lowest set bit
+of bits 5 to 1, all registered one edge ahead. On an even count bit 0 toggles, and on
+an odd count the bit above the lowest set bit toggles. Bits 5 to 1 change only on odd
+counts, so the lowest set bit registered on an even count still holds on the odd count
+that uses it. Every flip-flop then sees at most one gate and an XOR.
+
+In the clk domain, the sample register is followed by the Gray decode into the
+resolution register. The flow holds that path to half a period (5 ns), which leaves the
+other 5 ns for a metastable sample to resolve. The differences are summed three taps
+at a time, then in three groups, then into raw, one register each, so raw leaves 4
+periods after its newer sample edge. The correction registers coef, mid and shift,
+which are held while the converter runs, so that no multiplier path starts at a pin.
+Each Horner multiply-add takes six registers (two-bit slice products, their sums in
+fours and in pairs, the full product scaled by 2^-shift, the coefficient added, the
+saturation), and rounding and the output clamp take two more, so dout leaves 27 periods
+after raw. Each period holds at most one adder, which is what ss_n40C_1v60 allows at
+100 MS/s (flow testbench).
 
 The correction takes its mode from a flip-flop loaded with slow as run rises, not from
 the pin. slow may change as soon as en falls, and the last two raws of a run are still

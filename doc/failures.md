@@ -53,6 +53,9 @@ best figure.
 | The model read 49.1 dB of slow-mode SNDR after correction at slow_cold, against the specification's 52 dB (model, no mismatch, range 0.004 to 0.340 V). Fast mode read 48.5 dB. | The ring's tuning curve at slow_cold bends hard near the bottom of the range, where vring sits near the PMOS threshold: 52 MHz at the bottom against 340 MHz at the top. The degree-4 correction left an SFDR of 49.7 dB. | The bottom of the range moved to 0.050 V. Rerunning the same parameters with the bottom at 0.040, 0.050, 0.070 and 0.100 V gave 55.4, 57.4, 58.8 and 60.6 dB in slow mode at slow_cold, but 0.070 V cost fast_hot 0.4 dB against 0.050 V. With the ring run again over the new range, slow mode reads 62.9 dB at slow_cold and 54.5 dB at fast_hot (model, no mismatch). |
 | The model's mean codes at fast_hot read 1.7 % of full scale low at the top input against the whole converter (model, no mismatch). | The core-only ring run used ngspice's 50 ps step limit and ran the ring 1.1 % slow (372.8 against 376.9 MHz at 1.196 V). The converter's logic events force finer steps. | model_ring limits the step to 20 ps (376.56 MHz; 10 ps gave 376.95 and 5 ps 377.05 MHz). |
 | The logic testbench found the last two raws of a slow-mode run corrected with fast-mode scaling when slow changed just after en fell. | The correction read slow from the pin, and raws keep leaving for two clk edges after en falls. | The correction takes the mode from a flip-flop loaded as run rises. |
+| Flow, attempt 1: setup slack -7.20 ns at ss_n40C_1v60, -1.38 ns at tt and -0.54 ns at ff_100C_1v95 (flow testbench, CI check). The tap counters missed by 4.4 ns at ss and the raw sum by 7.2 ns. | Each counter took its next state through Gray to binary, an increment and back, 5.9 ns at ss. The tap clocks were timed at periods 20 to 30 % below the ring's shortest. The decode, difference and 22-input adder tree needed 16 ns in one clk period. | A counter with its next step registered one edge ahead (one gate and an XOR before each flip-flop), tap clocks timed 5 to 8 % below the ring's shortest period (flow/tap_clock.txt), the Gray decode ahead of the resolution register, and the adder tree over three stages. |
+| Flow, attempt 2: -7.25 ns at ss (flow testbench, run by hand). The counters now had 0.26 ns to spare, but the Horner step's add and saturation missed by 7.2 ns, its multiply by 3.2 ns and the output by 2.5 ns. | Two registers per Horner step left a 24 x 7 multiply in one period and a 40-bit add, a barrel shift, a second add and the saturation in the next. The output and the first multiply started at the settings pins, 2 ns into the period. | Six registers per Horner step (two-bit slice products, their sums in fours and in pairs, the scaled product, the add, the saturation), the add cut to the 26 bits that a result inside the saturation limits needs, the settings registered, and the output over two registers. dout now leaves 27 periods after raw. |
+| Flow, attempt 3: -0.10 ns at ss (flow testbench, run by hand). | Each difference bit fans out to 24 gates of a slice multiply, and the flow's repair aimed at 0.05 ns of setup slack before routing. | The flow's repair aims at 0.30 ns (SETUP_SLACK_MARGIN) and the core utilisation is 35 %. Setup slack is then 0.136 ns at ss, 1.31 ns at tt and the hold slack 0.122 ns (flow testbench, run by hand). |
 
 ## Testbenches
 
@@ -64,4 +67,4 @@ best figure.
 | The noise sums from a plain ngspice run read 27.18 uVrms where signoff's run of the same deck read 26.77. | signoff runs ngspice in its hsa compatibility mode. | Plain runs that are compared with signoff's set `ngbehavior=hsa`. |
 | The loop test's tone phases missed a 0.5 deg tolerance at 120 MHz by 0.18 deg. | The testbench's own time step gives 0.68 deg of error at the highest tone. | A 1 deg tolerance on the tone phases, which still catches a doubled phase or a wrong sign. |
 | xschem's vdd and gnd symbols put `.GLOBAL vdda` into the leaf netlists. | The symbols declare global nets. | The redrawn sheets draw the rails as wires with labels. |
-| In one CI check, ngspice aborted with "free(): double free" within a minute of starting the tone's sine run, so tone_tt gave no value. | Not found. The same deck ran through in a plain ngspice run, and the sweep deck of the same run, with the same netlists, ran through. | Still open. The tone testbench keeps an aborted run's log as NAME.crash.log, reports the abort and runs once more; a second abort fails the testbench. |
+| In one CI check, ngspice aborted with "free(): double free" within a minute of starting the tone's sine run, so tone_tt gave no value. Five of five tries in a later review run did the same. | The d_cosim wrapper opened its correction file with $fopen, and the abort followed that call with or without $fclose. | The wrapper reads correction.hex with $readmemh. tone_tt then ran through in the next CI check. The testbench still keeps an aborted run's log as NAME.crash.log, reports the abort and runs once more; a second abort fails the testbench. |
