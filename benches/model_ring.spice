@@ -43,7 +43,7 @@ xtb10 ck10 0 0 vddd vddd tck10 sky130_fd_sc_hd__clkbuf_2
 ctl10 tck10 0 27f
 
 * nine levels over full scale, the converter's five DC inputs among them
-.param tstart=100n tlevel=160n
+.param tstart=100n tlevel=120n
 .param vstep={(vin_high - vin_low) / 8}
 vin vin_src 0 pwl(0 {vin_low} {tstart + tlevel} {vin_low}
 + {tstart + 1 * tlevel + 1n} {vin_low + 1 * vstep} {tstart + 2 * tlevel} {vin_low + 1 * vstep}
@@ -73,22 +73,22 @@ let tstop = tstart + 9*tlevel
 tran 20p $&tstop 0 20p
 
 * levels
-* Each level settles for 50 ns, then vring is averaged and 6 periods of the ring's
+* Each level settles for 40 ns, then vring is averaged and 5 periods of the ring's
 * tap 0 are timed. The tuning curve is the ring's own, so a shifter that drops edges
 * shows up as a difference between the model and the converter.
 let vhalf = supply/2
 let level = 0
 while level < 9
-  let from = tstart + level*tlevel + 50n
+  let from = tstart + level*tlevel + 40n
   let until = tstart + (level + 1)*tlevel
   let vin_level = vin_low + level*vstep
   meas tran vring_level avg v(xcore.vring) from=$&from to=$&until
   let tap_half = vring_level/2
   meas tran first when v(xcore.xring.tap0)=$&tap_half rise=1 td=$&from
-  meas tran last when v(xcore.xring.tap0)=$&tap_half rise=7 td=$&from
-  let frequency_mhz = 6e-6/(last - first)
+  meas tran last when v(xcore.xring.tap0)=$&tap_half rise=6 td=$&from
+  let frequency_mhz = 5e-6/(last - first)
   if last > until
-    echo "model_ring: 6 periods do not fit in level $&level"
+    echo "model_ring: 5 periods do not fit in level $&level"
     quit 1
   end
   echo "level $&level $&vin_level $&vring_level $&frequency_mhz" >> levels.txt
@@ -98,7 +98,7 @@ end
 * edges at mid-scale
 * Every tap crosses half of vring and every tap clock half of vddd, from one rise
 * of tap 0 on, three times each way.
-let from = tstart + 4*tlevel + 50n
+let from = tstart + 4*tlevel + 40n
 let until = tstart + 5*tlevel
 meas tran vring_mid avg v(xcore.vring) from=$&from to=$&until
 let tap_half = vring_mid/2

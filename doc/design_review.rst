@@ -332,7 +332,8 @@ timing reports and the logic testbenches.
        logic 7.05 to 7.95 periods after en, so the start-up row reads 8 periods, the
        limit, with no margin.
      - moderate
-     - Accepted for now. The row holds at its limit at every corner. Another period
-       can only come from the adder tree, which needs three stages at ss.
+     - The row reads 8 at every corner in both modes (startup, CI check of commit
+       c661686). Another period can only come from the adder tree, which needs three
+       stages at ss.
      - ``startup`` testbench (every corner, both modes) and the ``logic`` testbench
        (first_raw_periods).

@@ -58,5 +58,7 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(PROJECT_ROOT)/flow/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(PROJECT_ROOT)/flow/padding.tcl
 
 # signoff runs its benches with OMP_NUM_THREADS=1, which plain nproc follows, and on one
-# thread the flow ran past 25 minutes.
+# thread the flow ran past 25 minutes. In CI the flow shares the machine with other
+# simulations, so its waiting threads sleep instead of spinning.
 export NUM_CORES := $(shell nproc --all)
+export OMP_WAIT_POLICY = PASSIVE

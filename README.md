@@ -26,52 +26,39 @@ with a quarter of the follower bias. The design and its blocks are described in
 
 ## Results
 
-The figures below come from the clean-clone check of commit 6a41213 (`.ci/run` with an
-empty HOME, which runs `signoff run` on every configuration in signoff/), unless they
-name another run.
+doc/datasheet.md gives every row of the specification at each corner with its source,
+the untrimmed figures, power, area, figures of merit and the model's long records. The
+figures there come from the clean-clone CI check of commit c661686 (`.ci/run` with an
+empty HOME) unless they name another run. In short:
+
+| Row | Limit | Worst over the corners | Where |
+|---|---|---|---|
+| tone_tt, SNDR after correction, -6 dBFS, transistors | at least 38 dB | 52.8 dB (35.1 dB before correction) | tt |
+| model_fast / model_slow, SNDR after correction, -3 dBFS | at least 46 / 52 dB | 50.2 / 56.8 dB | slow_cold, mismatch samples |
+| model_agree, model against transistors | at most 2 % FS | 1.61 % FS | slow_cold, sample 3 |
+| midscale | at most 2 LSB | 1.34 LSB | fast_hot |
+| startup | at most 8 periods | 8 | every corner |
+| loop_pm | at least 45 deg | 53.9 deg | slow_cold, slow mode |
+| noise, estimated from .noise | at most 50 uVrms | 30.9 uVrms | fast_hot |
+| power_tt, analog core | at most 3 mW | 0.684 mW | tt |
+| logic_bench, correction, reset | 0 | 0, 0, 0 | |
+| flow_route, flow_setup, flow_hold | 0, at least 0, at least 0 | 0, 0.136 ns (ss), 0.122 ns | |
+
 The follower and the ring with its shifters are drawn, and every row that uses them
 simulates their extracted netlists (capacitance only). The bias stays a schematic, so
-signoff labels the converter's rows "schematic". The real-number model, the logic benches
-and the flow are not built yet, and their rows are open in signoff/pending.
+signoff labels the converter's rows "schematic". The stretch row for fast-mode SFDR after
+correction misses at slow_cold in one mismatch sample (58.4 dB against 60 dB).
 
-| Row | Limit | tt | slow_cold | fast_hot | Netlists |
-|---|---|---|---|---|---|
-| tone_tt, SNDR after correction, -6 dBFS | at least 38 dB | 52.1 dB (32.6 dB before correction, SFDR 55.7 dB) | | | extracted core, schematic bias |
-| levels_span, fast mode | at least 32 LSB | 62.3 | 64.3 | 61.1 | extracted core, schematic bias |
-| levels_monotonic | 1 | 1 | 1 | 1 | extracted core, schematic bias |
-| midscale, worst of both modes and 3 mismatch samples | at most 2 LSB | 1.14 | 1.08 | 1.31 | extracted core, schematic bias |
-| startup, worst of both modes and three inputs | at most 8 periods | 6 | 6 | 6 | extracted core, schematic bias |
-| loop_pm, worst of bottom and full scale + 5 %, fast / slow | at least 45 deg | 59.1 / 51.6 | 59.3 / 50.2 | 55.6 / 52.0 | extracted follower and ring |
-| noise, 10 kHz to 6.25 MHz, estimated from .noise | at most 50 uVrms | 26.9 | 21.3 | 30.9 | extracted follower, schematic bias |
-| power_tt | at most 3 mW | 0.684 mW | | | extracted core, schematic bias |
-| ring_span, fast-mode edges | at least 32 | 62.0 | 63.0 | 60.1 | extracted ring and follower |
-| ring_monotonic | 1 | 1 | 1 | 1 | extracted ring and follower |
-| counter_margin | at least 0 % | 68.7 | 39.3 | 97.1 | extracted ring and follower |
-| phase_spacing (project row), closest of 22 edges | at least 0.5 of period/22 | 0.95 | 0.86 | 0.84 | extracted ring and follower |
-| follower_headroom (project row), both modes | at least 50 mV | 158.6 | 55.9 | 165.6 | extracted follower and ring |
-| fit_quartic | at most 1 % | 0.038 % | | | none |
-| fit_truncated | 1 | 1 | | | none |
-| stage_spread (ring configuration) | at most 2.2 % | 1.75 | 1.77 | 1.70 | extracted ring |
-| follower_dc_gain (fvf configuration), both modes | 0.90 to 1.00 | 0.995 | 0.996 | 0.994 | extracted follower |
+Planted faults caught in CI: the bias mirror drawn at minimum length (noise), a ring wire
+drawn three times longer (stage spread, ring configuration), a binary tap counter (logic
+testbench), the output clamp lost (correction testbench) and a difference register left
+out of the reset (reset testbench). The shifter with standard-threshold pull-downs, which
+moves the model's agreement with the transistors, runs with `signoff run --release` only
+(signoff/pending).
 
-The typical tone's raw line has a gain of 187.4 LSB/V and an offset of 13.4 LSB (tone,
-before correction, untrimmed). The margins to the limits at the worst corner are: midscale 0.69 LSB, startup 2 periods,
-loop_pm 5.2 deg (slow mode at slow_cold), noise 19.1 uVrms, power 2.3 mW, ring_span 28.1
-edges (and 0.1 over the 60-edge target), counter_margin 39.3 %, phase_spacing 0.34 of a
-spacing and follower_headroom 5.9 mV. The fvf and ring configurations end in SIGNOFF
-PASS with zero DRC errors, an LVS match and their own row. The ring measures 34.90 x
-12.14 um (424 um2) and the follower 164.0 x 67.3 um (11037 um2).
-
-Two planted faults are caught in the same check. The bias mirror drawn at minimum length
-raises the noise to 91.8 to 129.7 uVrms, and one stage-to-stage wire of the ring drawn
-three times longer raises the stage spread to 2.69 to 2.88 %.
-
-Own runs outside CI, with the drawn blocks: the follower rejects vdda ripple by 27.7 dB
-at 1 MHz (supply), the midscale spread over ten seeds at slow_cold in fast mode is 0.53
-to 1.33 LSB (`make mismatch`), and every block keeps working at the corner crossings
-(`make crossings`). doc/design.md gives these runs, the vring range at each corner and
-the layouts. The slow-mode loop margin at slow_cold stays under the 52 deg that we aim
-at, and is listed in signoff/pending.
+Own runs outside CI: the follower's supply rejection (supply), the midscale spread over
+ten seeds (`make mismatch`) and the corner crossings (`make crossings`), all from the
+first landings and described in doc/design.md.
 
 ## Use
 
@@ -116,26 +103,25 @@ CI (`.ci/run`) installs what it needs and calls `make test`.
 
 ## Simulation time
 
-A 100 ns slice of the whole converter at mid-scale (testbench slice, tt) took 12.6 s of
-transient analysis after a 60 ns start in the first landing, with schematic blocks. The
-table gives each testbench's runs in the CI check above, with the wall time of each run
-while eight ran at once. The drawn follower is simulated with its parallel fingers
-merged (doc/design.md), because finger by finger the loop runs passed their 20 minutes.
+The table gives each testbench's runs in the CI check of commit c661686, with the wall
+time of each run while eight ran at once. The drawn follower is simulated with its
+parallel fingers merged (doc/design.md), because finger by finger the loop runs passed
+their 20 minutes.
 
-| Testbench | Runs | Simulated per run | Minutes per run | minutes setting |
-|---|---|---|---|---|
-| tone | 1 (tt) | 2.1 us staircase, then 2.8 us tone | 12.2 | 40 |
-| dclevels | 3 | 1.2 us | 2.3 to 3.3 | 20 |
-| midscale | 18 (3 corners, 2 modes, 3 samples) | 0.78 us fast, 3.1 us slow | 1.5 to 8.8 | 20 |
-| startup | 6 | 0.74 us fast, 3.0 us slow | 1.3 to 6.7 | 20 |
-| loop | 6 | 1.0 us, four loop copies | 8.1 to 9.9 | 20 |
-| headroom | 6 | 0.48 us fast, 1.9 us slow | 0.5 to 1.8 | 5 |
-| ring | 3 | 1.1 us, core only | 1.0 to 1.3 | 20 |
-| power | 1 | 0.2 us | 0.7 | 10 |
-| noise | 3 | two .noise | under 0.1 | 5 |
-| fit | 1 | none | under 0.1 | 2 |
+| Testbench | Runs | Minutes per run | minutes setting |
+|---|---|---|---|
+| flow | 1 | 22 (8 threads, beside the simulations) | 40 |
+| model | 9 (3 corners, 3 samples) | 5 to 9 | 30 |
+| tone | 1 (tt) | 13 | 40 |
+| loop | 6 | 8 to 12 | 20 |
+| midscale | 18 (3 corners, 2 modes, 3 samples) | 1 to 2 fast, 5 to 8 slow | 20 |
+| startup | 6 | 1 fast, 4 to 6 slow | 20 |
+| dclevels | 3 | 3 | 20 |
+| headroom | 6 | under 1 to 4 | 15 |
+| ring | 3 | 1 | 20 |
+| logic, correction, reset, fit, noise, power | 1 to 3 | under 1 | 2 to 10 |
 
-The runs add up to 186 CPU-minutes. The fvf and ring configurations (DRC, LVS,
-extraction, their own rows and the ring's fault) add about two minutes. The whole CI
-check, with the build and the project's own tests, took 1805 s on 8 cores. A second
-clean-clone check, of commit 891c441, gave the same figures in 1742 s.
+That check ran the flow last, so the flow alone made the last 20 of the 52 minutes that
+the spec check took, and a model fault's nine runs, which signoff runs one at a time,
+would have added about 40.
+The flow and the model now run first, and the model fault runs with --release only.

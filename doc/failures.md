@@ -19,7 +19,7 @@ best figure.
 | The headroom testbench read 10 mV low on vring at the top in slow mode. | Its 80 ns levels were too short for slow mode's loop, which crosses over near 5 MHz. | Levels of 320 ns in slow mode. |
 | The loop margin was 48.4 deg at fast_hot in fast mode, under the 52 deg aimed at for the drawn follower. | The second pole at vring sits near 60 MHz, and the loop crossed over at 21 MHz. | A 1.8 kohm RZ alone gave 52.1 deg, and a third decoupling unit made it worse (46.4 deg), because it lowers the output pole. A third Miller unit (5.4 pF) moves the crossover to 17 MHz and gives 57.6 deg (loop, schematic, fast_hot, fast mode, with the 1200/0.5 um M2). |
 | With the larger Miller capacitor, vring took 993 ns to settle after ibias at slow_cold in slow mode, against the 700 ns that the pin table allowed, and startup_follower gave it only 900 ns (review V3). Lengthening the bench's wait made it run past its 10 minutes. | The follower's power-up slews 5.4 pF instead of 3.6 pF from Z's 20 uA. | en must follow ibias by at least 1.3 us. startup_follower waits 1.4 us in slow mode and has 20 minutes. |
-| The loop margin in slow mode at slow_cold with vin at the bottom is 50.6 deg on the schematic and 50.8 deg on the drawn follower, under the 52 deg aimed at (review V1); the CI check reads 50.2 deg with the drawn ring as well. Still open. | M2's larger gate on Z. A larger RZ in both modes raises slow mode to 56 deg but drops fast mode at slow_cold to 22.5 deg (review run). | None yet. A second RZ section switched in only in slow mode is the candidate. The row's 45 deg holds. |
+| The loop margin in slow mode at slow_cold with vin at the bottom is 50.6 deg on the schematic and 50.8 deg on the drawn follower, under the 52 deg aimed at (review V1); the CI check reads 50.2 deg with the drawn ring as well. | M2's larger gate on Z. A larger RZ in both modes raises slow mode to 56 deg but drops fast mode at slow_cold to 22.5 deg (review run). | None in the follower. With the bottom of the range at 0.050 V (below), vring at the bottom sits higher and the margin there is 53.9 deg (loop, CI check of commit c661686). |
 | Simulated finger by finger, the drawn follower made the loop testbench run past its 20 minutes. | Magic extracts each of the 432 fingers as its own device, and the loop testbench holds four followers. | scripts/fingers.tcl merges each group of parallel fingers into one instance and keeps every extracted capacitor. The loop margin at tt agrees with the finger-by-finger netlist within 0.01 deg. |
 
 ## Ring and level shifters
