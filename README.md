@@ -28,14 +28,15 @@ with a quarter of the follower bias. The design and its blocks are described in
 
 doc/datasheet.md gives every row of the specification at each corner with its source,
 the untrimmed figures, power, area, figures of merit and the model's long records. The
-figures there come from the clean-clone CI check of commit c661686 (`.ci/run` with an
-empty HOME) unless they name another run. In short:
+figures there come from the clean-clone CI check of commit 88cbbe2 (`.ci/run` with an
+empty HOME), which ended in SIGNOFF PASS on all three configurations in 2479 s, unless
+they name another run. In short:
 
 | Row | Limit | Worst over the corners | Where |
 |---|---|---|---|
 | tone_tt, SNDR after correction, -6 dBFS, transistors | at least 38 dB | 52.8 dB (35.1 dB before correction) | tt |
-| model_fast / model_slow, SNDR after correction, -3 dBFS | at least 46 / 52 dB | 50.2 / 56.8 dB | slow_cold, mismatch samples |
-| model_agree, model against transistors | at most 2 % FS | 1.61 % FS | slow_cold, sample 3 |
+| model_fast / model_slow, SNDR after correction, -3 dBFS | at least 46 / 52 dB | 50.3 / 57.0 dB | slow_cold, mismatch samples |
+| model_agree, model against transistors | at most 2 % FS | 1.57 % FS | slow_cold, sample 3 |
 | midscale | at most 2 LSB | 1.34 LSB | fast_hot |
 | startup | at most 8 periods | 8 | every corner |
 | loop_pm | at least 45 deg | 53.9 deg | slow_cold, slow mode |
@@ -47,7 +48,8 @@ empty HOME) unless they name another run. In short:
 The follower and the ring with its shifters are drawn, and every row that uses them
 simulates their extracted netlists (capacitance only). The bias stays a schematic, so
 signoff labels the converter's rows "schematic". The stretch row for fast-mode SFDR after
-correction misses at slow_cold in one mismatch sample (58.4 dB against 60 dB).
+correction misses at slow_cold in all three mismatch samples (58.7 to 59.5 dB against
+60 dB).
 
 Planted faults caught in CI: the bias mirror drawn at minimum length (noise), a ring wire
 drawn three times longer (stage spread, ring configuration), a binary tap counter (logic
@@ -103,25 +105,27 @@ CI (`.ci/run`) installs what it needs and calls `make test`.
 
 ## Simulation time
 
-The table gives each testbench's runs in the CI check of commit c661686, with the wall
+The table gives each testbench's runs in the CI check of commit 88cbbe2, with the wall
 time of each run while eight ran at once. The drawn follower is simulated with its
 parallel fingers merged (doc/design.md), because finger by finger the loop runs passed
 their 20 minutes.
 
 | Testbench | Runs | Minutes per run | minutes setting |
 |---|---|---|---|
-| flow | 1 | 22 (8 threads, beside the simulations) | 40 |
-| model | 9 (3 corners, 3 samples) | 5 to 9 | 30 |
-| tone | 1 (tt) | 13 | 40 |
-| loop | 6 | 8 to 12 | 20 |
-| midscale | 18 (3 corners, 2 modes, 3 samples) | 1 to 2 fast, 5 to 8 slow | 20 |
-| startup | 6 | 1 fast, 4 to 6 slow | 20 |
-| dclevels | 3 | 3 | 20 |
-| headroom | 6 | under 1 to 4 | 15 |
-| ring | 3 | 1 | 20 |
+| flow | 1 | 11.5 (8 threads) | 40 |
+| model | 9 (3 corners, 3 samples) | 3.4 to 4.0 | 30 |
+| tone | 1 (tt) | 13.4 | 40 |
+| loop | 6 | 6.4 to 7.3 | 20 |
+| midscale | 18 (3 corners, 2 modes, 3 samples) | 1.5 to 2.2 fast, 5.5 to 8.4 slow | 20 |
+| startup | 6 | 1.4 to 1.7 fast, 4.8 to 6.1 slow | 20 |
+| dclevels | 3 | 2.9 to 3.9 | 20 |
+| headroom | 6 | 0.4 to 1.8 | 15 |
+| ring | 3 | 0.8 to 0.9 | 20 |
 | logic, correction, reset, fit, noise, power | 1 to 3 | under 1 | 2 to 10 |
 
-That check ran the flow last, so the flow alone made the last 20 of the 52 minutes that
-the spec check took, and a model fault's nine runs, which signoff runs one at a time,
-would have added about 40.
-The flow and the model now run first, and the model fault runs with --release only.
+signoff starts the runs in the order of the specification's rows, so the flow starts
+last, 25 minutes into the spec check, and ends it 11.5 minutes later (36 minutes in
+all). The faults took 86 s and the fvf and ring configurations about 2 minutes. The
+whole check, with the build and the project's own tests, took 2479 s on 8 cores. The
+circuit fault on the shifters runs with --release only, because signoff runs a fault's
+nine model runs one at a time (about 35 minutes).

@@ -46,11 +46,11 @@ correction adds 27 periods.
 | ring_span: edges per fast sample, top less bottom | at least 32 | 55.5 | 57.5 | 53.5 | transistors, extracted |
 | ring_monotonic | 1 | 1 | 1 | 1 | transistors, extracted |
 | counter_margin: ring's shortest tap period over the timed period, less one | at least 0 % | 4.6 | 8.0 | 7.2 | transistors, extracted |
-| model_fast: SNDR after correction, -3 dBFS, fast mode, worst of 3 samples | at least 46 dB | 51.4 | 50.2 | 52.1 | model |
-| model_slow: the same in slow mode | at least 52 dB | 60.3 | 56.8 | 61.2 | model |
-| model_agree: model against transistors at five DC inputs, worst of 3 samples | at most 2 % FS | 1.39 | 1.61 | 1.20 | model and transistors |
-| model_sfdr_stretch (stretch): SFDR after correction, fast mode | at least 60 dB | 61.0 | 58.4 (missed) | 60.9 | model |
-| model_slow_stretch (stretch): slow-mode SNDR | at least 56 dB | 60.3 | 56.8 | 61.2 | model |
+| model_fast: SNDR after correction, -3 dBFS, fast mode, worst of 3 samples | at least 46 dB | 53.4 | 50.3 | 53.1 | model |
+| model_slow: the same in slow mode | at least 52 dB | 60.3 | 57.0 | 61.1 | model |
+| model_agree: model against transistors at five DC inputs, worst of 3 samples | at most 2 % FS | 1.36 | 1.57 | 1.18 | model and transistors |
+| model_sfdr_stretch (stretch): SFDR after correction, fast mode | at least 60 dB | 63.8 | 58.7 (missed) | 62.4 | model |
+| model_slow_stretch (stretch): slow-mode SNDR | at least 56 dB | 60.3 | 57.0 | 61.1 | model |
 | logic_bench: failed checks of 317011 | 0 | 0 | | | logic RTL and model |
 | correction: outputs off the fit's arithmetic, 241664 codes in 59 settings | 0 | 0 | | | logic RTL |
 | reset: unknown outputs after reset, 365 checks | 0 | 0 | | | logic RTL (Icarus) |
@@ -60,36 +60,34 @@ correction adds 27 periods.
 | flow_setup: worst setup slack (ss_n40C_1v60, tt_025C_1v80, ff_100C_1v95) | at least 0 ns | 0.136 (ss), 1.313 (tt), 1.387 (ff) | | | routed logic, OpenSTA, 5 % derate |
 | flow_hold: worst hold slack (the same and ff_n40C_1v95) | at least 0 ns | 0.163 (ss), 0.144 (tt), 0.129 (ff), 0.122 (ff, -40 C) | | | routed logic, OpenSTA, 5 % derate |
 | phase_spacing (project row): closest pair of the 22 tap-clock edges | at least 0.5 of period/22 | 0.87 | 0.74 | 0.87 | transistors, extracted |
-| follower_headroom (project row): least VDS - Vdsat, fast / slow mode | at least 50 mV | 158.7 / none | 58.3 / 63.9 | 165.7 / 233.4 | transistors, extracted |
-| stage_spread (ring configuration) | at most 2.2 % | 1.75 | 1.77 | 1.70 | extracted ring (CI check of commit 6a41213) |
-| follower_dc_gain (fvf configuration), both modes | 0.90 to 1.00 | 0.995 | 0.996 | 0.994 | extracted follower (CI check of commit 6a41213) |
+| follower_headroom (project row): least VDS - Vdsat, fast / slow mode | at least 50 mV | 158.7 / 219.4 | 58.3 / 63.9 | 165.7 / 233.4 | transistors, extracted |
+| stage_spread (ring configuration) | at most 2.2 % | 1.75 | 1.77 | 1.70 | extracted ring |
+| follower_dc_gain (fvf configuration), both modes | 0.90 to 1.00 | 0.995 | 0.996 | 0.994 | extracted follower |
 
-The slow-mode headroom run at tt ran past its 5 minutes in that check, which shared the
-machine with a second flow run, and gave no value. Its limit is now 15 minutes. The stretch
-row for fast-mode SFDR misses at slow_cold in one mismatch sample (58.4 dB), and the
-spread of the 9 model values is 58.4 to 65.4 dB.
+The stretch row for fast-mode SFDR misses at slow_cold in all three mismatch samples
+(58.7 to 59.5 dB), and the 9 model values spread from 58.7 to 65.7 dB.
 
 Sources: "extracted" means the drawn follower and ring, extracted with capacitance, with
 the bias as a schematic. "Model" means the real-number model with its parameters from
 block runs on those netlists at the same corner and mismatch sample. Figures at tt with
-no sample number are without mismatch. Every figure in this table comes from the clean-clone CI check of commit c661686 (`.ci/run` with an empty HOME),
+no sample number are without mismatch. Every figure in this table comes from the clean-clone CI check of commit 88cbbe2 (`.ci/run` with an empty HOME, SIGNOFF PASS on all three configurations),
 unless the row names another run.
 
 ## Untrimmed figures
 
 The raw code is untrimmed. Its line and its SFDR before correction are given below
 for a -3 dBFS tone in the model (first mismatch sample of each corner, CI check of commit
-c661686) and, at tt, for the -6 dBFS tone on transistors (tone testbench, same check).
+88cbbe2) and, at tt, for the -6 dBFS tone on transistors (tone testbench, same check).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| gain, fast mode (LSB/V) | 195.8 (transistors 193.4) | 204.6 | 189.9 |
-| offset at vin = 0, fast mode (LSB) | 11.7 (transistors 11.8) | 5.6 | 18.1 |
-| gain, slow mode (LSB/V) | 790.8 | 826.0 | 766.0 |
-| offset at vin = 0, slow mode (LSB) | 53.6 | 29.0 | 78.9 |
+| gain, fast mode (LSB/V) | 195.8 (transistors 193.4) | 204.5 | 189.8 |
+| offset at vin = 0, fast mode (LSB) | 11.8 (transistors 11.8) | 5.6 | 18.1 |
+| gain, slow mode (LSB/V) | 790.6 | 825.8 | 765.8 |
+| offset at vin = 0, slow mode (LSB) | 53.6 | 29.1 | 79.0 |
 | SFDR before correction, fast mode (dB) | 32.2 (transistors 35.1 at -6 dBFS) | 32.7 | 33.3 |
 | SNDR before correction, fast mode (dB) | 32.1 (transistors 35.1 at -6 dBFS) | 32.5 | 33.2 |
-| SFDR after correction, fast mode (dB) | 61.0 (transistors 59.7 at -6 dBFS) | 60.9 | 63.0 |
+| SFDR after correction, fast mode (dB) | 63.8 (transistors 59.7 at -6 dBFS) | 59.2 | 65.1 |
 
 The bow of the ring's tuning curve limits the raw code to about 32 dB, and the fitted
 correction takes it past 50 dB at every corner.
@@ -98,7 +96,7 @@ correction takes it past 50 dB at every corner.
 
 | Figure | Value | Source |
 |---|---|---|
-| Analog core, fast mode, tt | 0.684 mW | power testbench, CI check of commit c661686 |
+| Analog core, fast mode, tt | 0.684 mW | power testbench, CI check of commit 88cbbe2 |
 | Logic at 100 MS/s, tt | 41.1 mW | OpenSTA power report of the routed logic in that check: tap clocks at 368 MHz (the top of the range), Gray bit i toggling at f / 2^(i+1), other nets 0.2 times a clk period |
 | Ring with its level shifters | 34.90 x 12.14 um (424 um2) | layout/ring.tcl |
 | Follower | 164.0 x 67.3 um (11037 um2) | layout/fvf.tcl |
