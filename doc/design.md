@@ -237,7 +237,8 @@ the eighth, so the first valid raw leaves the logic 7.05 to 7.95 periods after e
 depending on where in the period en rises (logic testbench).
 
 The counters must keep up with the ring's shortest tap period, 2.57 to 2.81 ns over
-the corners, in the kit's ss_n40C_1v60 library. Beside its six Gray bits, each counter
+the corners (ring testbench, CI check of commit 88cbbe2), in the kit's ss_n40C_1v60
+library. Beside its six Gray bits, each counter
 holds an odd-count flag, two step flags and the one-hot position of the lowest set bit
 of bits 5 to 1, all registered one edge ahead. On an even count bit 0 toggles, and on
 an odd count the bit above the lowest set bit toggles. Bits 5 to 1 change only on odd
@@ -254,7 +255,8 @@ Each Horner multiply-add takes six registers (two-bit slice products, their sums
 fours and in pairs, the full product scaled by 2^-shift, the coefficient added, the
 saturation), and rounding and the output clamp take two more, so dout leaves 27 periods
 after raw. Each period holds at most one adder, which is what ss_n40C_1v60 allows at
-100 MS/s (flow testbench).
+100 MS/s: the worst setup slack there is 0.136 ns (flow testbench, CI check of commit
+88cbbe2).
 
 The correction takes its mode from a flip-flop loaded with slow as run rises, not from
 the pin. slow may change as soon as en falls, and the last two raws of a run are still

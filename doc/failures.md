@@ -67,4 +67,7 @@ best figure.
 | The noise sums from a plain ngspice run read 27.18 uVrms where signoff's run of the same deck read 26.77. | signoff runs ngspice in its hsa compatibility mode. | Plain runs that are compared with signoff's set `ngbehavior=hsa`. |
 | The loop test's tone phases missed a 0.5 deg tolerance at 120 MHz by 0.18 deg. | The testbench's own time step gives 0.68 deg of error at the highest tone. | A 1 deg tolerance on the tone phases, which still catches a doubled phase or a wrong sign. |
 | xschem's vdd and gnd symbols put `.GLOBAL vdda` into the leaf netlists. | The symbols declare global nets. | The redrawn sheets draw the rails as wires with labels. |
+| After the logic's latencies grew, the cosim check read a raw error of 0.6 and a dout error of 572, and scripts/records.tcl stopped at its last ramp level. | Both read codes at fixed times after the stimulus, set for raw at 2 periods and dout at 10. | The cosim check reads raw 20 ns later and dout 270 ns after raw and runs 400 ns. records.tcl holds one more level after the ramp. |
+| In the CI check of commit c661686 the fault correction_no_clamp.patch no longer applied, and raw_previous_unreset.patch did not apply to the tree of the next commit. | Both were written against the correction and raw modules before their pipelines changed. | Both patches were written again against the committed modules, and each was applied to a copy and caught by its testbench before the next check. |
+| In the same check the slow-mode headroom run at tt ran past its 5 minutes and gave no value. | A second flow run of ours shared the machine with the check. | The headroom testbench has 15 minutes. |
 | In one CI check, ngspice aborted with "free(): double free" within a minute of starting the tone's sine run, so tone_tt gave no value. Five of five tries in a later review run did the same. | The d_cosim wrapper opened its correction file with $fopen, and the abort followed that call with or without $fclose. | The wrapper reads correction.hex with $readmemh. tone_tt then ran through in the next CI check. The testbench still keeps an aborted run's log as NAME.crash.log, reports the abort and runs once more; a second abort fails the testbench. |
