@@ -391,7 +391,7 @@ module logic_bench_tb;
       window_open = 1'b0;
     end
 
-    // dout against the correction of raw, 10 periods later
+    // dout against the correction of raw, Latency periods later
     if (m < Latency + 5) return;
     expect_dout = !cleared && seen_expect[slot(m-Latency)];
     for (int n = m - Latency + 1; n < m; n++) if (seen_reset[slot(n)]) expect_dout = 1'b0;

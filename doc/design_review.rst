@@ -150,7 +150,7 @@ change alone.
        rises just after a clock edge, not 5.5.
      - minor
      - The latency is given by where en rises in the clock period. The logic testbench
-       measures 5.05 to 5.95 periods from en to the first valid raw.
+       measures 7.05 to 7.95 periods from en to the first valid raw since W4 (5.05 to 5.95 before).
      - ``startup`` testbench (it counts from en to the settled raw).
    * - E4
      - With ibias flowing and en low, the follower and the held ring draw 0.25 to

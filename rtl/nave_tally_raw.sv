@@ -1,7 +1,7 @@
 // Samples the 22 tap counters on clk and sums their advances into raw. The
 // counts are taken asynchronously, decoded from Gray on their way into the
 // resolution register, differenced modulo 64 against the previous sample and
-// summed in two registered halves. raw_valid is asserted only for a difference
+// summed over three registered stages. raw_valid is asserted only for a difference
 // whose two sample edges both saw run high, which drops the period in which the
 // ring starts.
 
