@@ -5,7 +5,7 @@ LEAVES := bias fvf lshift
 CONFIG := signoff/nave_tally.toml
 .DEFAULT_GOAL := all
 
-.PHONY: all build netlists layout layout-png extracted test tests signoff pending headroom crossings mismatch reltol clean
+.PHONY: all build netlists layout layout-png extracted test tests signoff pending headroom crossings mismatch reltol band band-tone band-twotone clean
 
 include rtl/cosim.mk
 include rtl/model.mk
@@ -103,6 +103,34 @@ reltol: build
 	signoff sim build/reltol/nave_tally.toml ring_start --corner tt --out build/reltol/ring_tight
 	signoff sim $(CONFIG) startup --corner tt --at slow=0 --out build/reltol/startup_loose
 	signoff sim build/reltol/nave_tally.toml startup --corner tt --at slow=0 --out build/reltol/startup_tight
+
+# SNDR and SFDR across the band at -1 dBFS, tt, fast mode, and the two-tone record at
+# the extreme corners (own runs on transistors, outside CI)
+# The points are bins of 256 samples at 100 MS/s. A run that misses a row is still
+# tabled, while a run that printed no figures fails the target.
+BAND_CYCLES := 3,7,11,15
+BAND_LEVEL := -1
+TWOTONE_CORNERS := slow_cold,fast_hot
+BAND_CORES := 3
+comma := ,
+
+band: band-tone band-twotone
+
+band-tone: build
+	@mkdir -p build/band
+	signoff sim $(CONFIG) tone --corner tt --at cycles=$(BAND_CYCLES) --at dbfs=$(BAND_LEVEL) -j $(BAND_CORES) \
+	  --out build/band/tone > build/band/tone.log 2>&1; echo "signoff sim ended with status $$?" >> build/band/tone.log
+	@tail -n 8 build/band/tone.log
+	tclsh scripts/band.tcl tone build/band/tone build/band/band.txt tt
+	gnuplot -c scripts/band.gp build/band/band.txt doc/band.png $(BAND_LEVEL)
+
+# two-tone alone, to rerun after a change to the follower
+band-twotone: build
+	@mkdir -p build/band
+	signoff sim $(CONFIG) twotone --corner $(TWOTONE_CORNERS) -j $(BAND_CORES) \
+	  --out build/band/twotone > build/band/twotone.log 2>&1; echo "signoff sim ended with status $$?" >> build/band/twotone.log
+	@tail -n 8 build/band/twotone.log
+	tclsh scripts/band.tcl twotone build/band/twotone build/band/twotone.txt $(subst $(comma), ,$(TWOTONE_CORNERS))
 
 clean:
 	rm -rf build

@@ -11,6 +11,10 @@ iib2 vdda ib2 {40u*scale}
 ivb vdda vb 10u
 xmnb vb vb 0 0 sky130_fd_pr__nfet_01v8 L=3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* reference diode as in the bias cell, the far end of the feedforward capacitors
+iref vdda ibias 40u
+xmref ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
 * inputs through real source impedances
 vsig sig 0 dc {vin_low}
 rsig sig vin 1k
@@ -20,7 +24,7 @@ vslow mode 0 {slow*vdd}
 rslow mode slow 50
 
 * force and sense joined, the ring replaced by about 36 uA of poly load at mid-scale
-xfvf vdda 0 vin on slow ib1 ib2 vb vring vring fvf
+xfvf vdda 0 vin on slow ib1 ib2 vb vring vring ibias fvf
 vload vring load 0
 xload load 0 0 sky130_fd_pr__res_high_po_0p69 L=68
 

@@ -28,6 +28,12 @@ foreach name {fast_uvrms slow_uvrms fast_bandwidth_hz slow_bandwidth_hz} {
     if {![dict exists $follower $name]} { error "model: model_follower printed no $name" }
 }
 
+# Slow mode gets no kappa of its own and leaves the term out. Its block run would need
+# 1.3 us of settling and a 2.56 us record for tones inside 1.5625 MHz, three times the
+# CPU time of the fast run.
+set twotone_place [simulate::run $folder model_twotone phasors.txt]
+set kappa_fast [model::twotone_kappa [file join $twotone_place phasors.txt]]
+
 # parameters
 # The .noise totals become white densities over each band, 10 kHz up.
 set density_fast [expr {[dict get $follower fast_uvrms] * 1e-6 / sqrt(6.25e6 - 1e4)}]
@@ -40,7 +46,8 @@ set parameters [dict create \
     levels $levels \
     slow_shift [model::slow_shift [file join $place transfer.txt] $levels] \
     edges $edges \
-    latency_ns [model::read_latency [file join $root flow tap_latency.txt] $env(SIGNOFF_CORNER)]]
+    latency_ns [model::read_latency [file join $root flow tap_latency.txt] $env(SIGNOFF_CORNER)] \
+    twotone_kappa_s2_per_v "[dict get $kappa_fast kappa] 0.0"]
 set parameter_file [file join $folder model_parameters.txt]
 model::write_parameters $parameter_file $parameters
 
@@ -95,6 +102,16 @@ foreach mode {fast slow} slow {0 1} {
     set tone_hz($mode) $tone
 }
 
+# two tones at -3 dBFS together, fast mode
+# Bins 104 and 120 of 2048 samples are the converter's two-tone testbench tones.
+set first_hz [expr {104 * 100e6 / $samples}]
+set second_hz [expr {120 * 100e6 / $samples}]
+set stimulus [list "dc $vin_mid $lead" "twotone $vin_mid [expr {$amplitude / 2.0}] $first_hz $second_hz [expr {$samples + 64}]"]
+set records [run_model twotone_fast 0 $stimulus [file join $folder correction_fast.txt]]
+set first [expr {$lead + 32}]
+set dout [model::column $records [expr {$first + $latency}] $samples dout]
+set twotone [spectrum::twotone $dout 100e6 $first_hz $second_hz 6.25e6]
+
 # transistors against the model at five DC inputs
 set place [simulate::run $folder model_dc]
 set plan [readback::plan [file join $place plan.txt]]
@@ -134,6 +151,13 @@ foreach mode {fast slow} {
     puts "sndr_${mode}_db = [format %.3f [dict get $after($mode) sndr_db]]"
     puts "sfdr_${mode}_db = [format %.3f [dict get $after($mode) sfdr_db]]"
 }
+puts "twotone_kappa_fast_s2_per_v = [format %.4e [dict get $kappa_fast kappa]]"
+puts "twotone_kappa_fast_imaginary_share = [format %.4f [dict get $kappa_fast imaginary_share]]"
+puts "twotone_block_im2_dbc = [format %.3f [dict get $kappa_fast im2_dbc]]"
+puts "sndr_twotone_db = [format %.3f [dict get $twotone sndr_db]]"
+puts "sfdr_twotone_db = [format %.3f [dict get $twotone sfdr_db]]"
+puts "im2_twotone_dbc = [format %.3f [dict get $twotone im2_dbc]]"
+puts "im3_twotone_dbc = [format %.3f [dict get $twotone im3_dbc]]"
 for {set level 0} {$level < 5} {incr level} {
     puts "transistor_mean$level = [format %.4f [lindex $transistor $level]]"
     puts "model_mean$level = [format %.4f [lindex $modelled $level]]"

@@ -13,7 +13,7 @@ vslow_slow slow_slow vssa {vdd}
 iref vssa ibias 40u
 rref ibias vssa 10meg
 xbias vdda vssa ibias slow ib1 ib2 vb on bias
-xfvf vdda vssa vin on slow ib1 ib2 vb force vring fvf
+xfvf vdda vssa vin on slow ib1 ib2 vb force vring ibias fvf
 vforce force vring 0
 .ends
 

@@ -13,7 +13,7 @@ iref vssa ibias 40u
 rref ibias vssa 10meg
 vslow slow vssa 0
 xbias vdda vssa ibias slow ib1 ib2 vb on bias
-xfvf vdda vssa vin on slow ib1 ib2 vb force vring fvf
+xfvf vdda vssa vin on slow ib1 ib2 vb force vring ibias fvf
 vforce force vring 0
 .ends
 

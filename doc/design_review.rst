@@ -337,3 +337,33 @@ timing reports and the logic testbenches.
        stages at ss.
      - ``startup`` testbench (every corner, both modes) and the ``logic`` testbench
        (first_raw_periods).
+
+Upper band
+----------
+
+A review of the converter as built worked a wideband input through it: two tones of
+equal amplitude near the top of the band, and single tones above 2 MHz, on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Distortion that rises with frequency is left by the static fit. Two tones near
+       5.5 MHz, -3 dBFS together, read 37.9 to 40.4 dB of SNDR after correction over the
+       corners, with IM2 at -35 to -38 dBc. No CI tone sat above 1.2 MHz, and the model's
+       follower was linear.
+     - serious
+     - The follower's Miller current flowed through M1, whose VSG bends with its current.
+       A feedforward capacitor from vin into the bias reference now makes Ib1 - Ib2 carry
+       the same current, so M1 no longer does (doc/design.md). The model's follower carries
+       the measured slope-squared term. Slow mode gets only a quarter of the cancellation
+       and stays open in signoff/pending.
+     - ``twotone`` testbench (project row twotone_tt, CI), ``make band`` (SNDR against
+       frequency at tt, two tones at slow_cold and fast_hot), ``follower_im2`` own run,
+       ``model`` testbench (project row model_twotone at every corner).

@@ -165,6 +165,60 @@ proc model::read_latency {path corner} {
     return $relative
 }
 
+# Phasors of vring from the two-tone block run: "frequencies F1 F2", then "f1 RE IM",
+# "f2 RE IM" and "difference RE IM" in volts, for x = Re(P e^(j w t))
+proc model::read_phasors {path} {
+    set phasors [dict create]
+    foreach line [lines $path] {
+        set key [lindex $line 0]
+        if {$key ni {frequencies f1 f2 difference}} { error "model: cannot read '$line' in $path" }
+        if {[dict exists $phasors $key]} { error "model: $key appears twice in $path" }
+        numbers [lrange $line 1 end] 2 $path
+        dict set phasors $key [lrange $line 1 end]
+    }
+    foreach key {frequencies f1 f2 difference} {
+        if {![dict exists $phasors $key]} { error "model: $path has no $key line" }
+    }
+    lassign [dict get $phasors frequencies] first second
+    if {$first <= 0 || $second <= $first} { error "model: the tones in $path are not 0 < f1 < f2" }
+    # The block run drives tens of millivolts, so a tone under 1 mV means it went missing.
+    foreach key {f1 f2} {
+        lassign [dict get $phasors $key] real imaginary
+        if {hypot($real, $imaginary) < 1e-3} { error "model: $path holds no tone at $key" }
+    }
+    return $phasors
+}
+
+# Coefficient kappa of vring = g + kappa (dg/dt)^2 from the two-tone phasors. With
+# derivative phasors D = j w P, the f2 - f1 part of kappa (dv/dt)^2 is
+# kappa conj(D1) D2 = kappa w1 w2 conj(P1) P2. Returns kappa (s^2/V), the quotient's
+# imaginary share (near 0 when the product has this form) and IM2 in dBc.
+proc model::twotone_kappa {path} {
+    set phasors [read_phasors $path]
+    lassign [dict get $phasors frequencies] first second
+    lassign [dict get $phasors f1] real1 imaginary1
+    lassign [dict get $phasors f2] real2 imaginary2
+    lassign [dict get $phasors difference] real_d imaginary_d
+    set pi [expr {acos(-1)}]
+    set scale [expr {4.0 * $pi * $pi * $first * $second}]
+
+    # conj(P1) P2
+    set product_re [expr {$real1 * $real2 + $imaginary1 * $imaginary2}]
+    set product_im [expr {$real1 * $imaginary2 - $imaginary1 * $real2}]
+    set size [expr {$scale * ($product_re * $product_re + $product_im * $product_im)}]
+
+    # P_d / (w1 w2 conj(P1) P2)
+    set quotient_re [expr {($real_d * $product_re + $imaginary_d * $product_im) / $size}]
+    set quotient_im [expr {($imaginary_d * $product_re - $real_d * $product_im) / $size}]
+    set magnitude [expr {hypot($quotient_re, $quotient_im)}]
+    set tone [expr {(hypot($real1, $imaginary1) + hypot($real2, $imaginary2)) / 2.0}]
+    set product [expr {max(hypot($real_d, $imaginary_d), 1e-30 * $tone)}]
+    return [dict create \
+        kappa $quotient_re \
+        imaginary_share [expr {$magnitude > 0.0 ? $quotient_im / $magnitude : 0.0}] \
+        im2_dbc [expr {20.0 * log10($product / $tone)}]]
+}
+
 proc model::write_parameters {path parameters} {
     set stream [open $path w]
     puts $stream "step_ns [dict get $parameters step_ns]"
@@ -184,7 +238,21 @@ proc model::write_parameters {path parameters} {
         incr index
     }
     puts $stream "latency_ns [dict get $parameters latency_ns]"
+    puts $stream "twotone_kappa_s2_per_v [dict get $parameters twotone_kappa_s2_per_v]"
     close $stream
+}
+
+# The count values on the one line of a parameter file that starts with key
+proc model::parameter {path key count} {
+    set found {}
+    foreach line [lines $path] {
+        if {[lindex $line 0] ne $key} continue
+        if {$found ne {}} { error "model: $key appears twice in $path" }
+        set found [lrange $line 1 end]
+        numbers $found $count $path
+    }
+    if {$found eq {}} { error "model: $path has no $key" }
+    return $found
 }
 
 # The model testbench's record: "RAW RAW_VALID DOUT DOUT_VALID VIN" once a period

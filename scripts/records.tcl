@@ -18,12 +18,13 @@ set parameters [file join $run model_parameters.txt]
 foreach path [list $parameters [file join $run correction_fast.txt] [file join $run correction_slow.txt]] {
     if {![file exists $path]} { error "records: no $path; run the model testbench first" }
 }
+lassign [model::parameter $parameters twotone_kappa_s2_per_v 2] kappa_fast kappa_slow
 set binary [file join $root build model nave_tally_model_bench]
 if {![file executable $binary]} { error "records: $binary is not built (make model)" }
 file mkdir $out
 lassign [model::input_range $root] vin_low vin_high
 set vin_mid [expr {($vin_low + $vin_high) / 2.0}]
-set summary {}
+set summary [list "twotone_kappa_fast_s2_per_v = $kappa_fast" "twotone_kappa_slow_s2_per_v = $kappa_slow"]
 
 # Least-squares line through (x, y) pairs
 proc line {xs ys} {

@@ -153,3 +153,94 @@ check model_slow_shift {
     expect {[near [lindex $shifts 0] 0.002 1e-9] && [near [lindex $shifts 8] 0.018 1e-9]} "shifts $shifts"
     expect_error {model::slow_shift [model_case transfer_short.txt [lrange $lines 0 end-1]] $levels} "*slow sweep*no point at 0.34*"
 }
+
+# Two tones on bins 7 and 8 of a 1.28 us record, of unequal amplitude and phase, plus
+# kappa (dv/dt)^2 computed in the time domain. The phasors come from a DFT of the
+# samples, so the test also holds the product-to-sum step of the formula.
+proc phasor_lines {kappa {quadrature 0}} {
+    set pi [expr {acos(-1)}]
+    set record 1.28e-6
+    set count 1024
+    set first [expr {7 / $record}]
+    set second [expr {8 / $record}]
+    set tones [list [list $first 0.050 0.3] [list $second 0.041 -1.1]]
+    foreach name {f1 f2 difference} frequency [list $first $second [expr {$second - $first}]] {
+        set sum($name) {0.0 0.0}
+        set omega($name) [expr {2 * $pi * $frequency}]
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$index * $record / $count}]
+        set value 0.0
+        set slope 0.0
+        foreach tone $tones {
+            lassign $tone frequency amplitude phase
+            set angle [expr {2 * $pi * $frequency * $time + $phase}]
+            set value [expr {$value + $amplitude * cos($angle)}]
+            set slope [expr {$slope - 2 * $pi * $frequency * $amplitude * sin($angle)}]
+        }
+        set value [expr {$value + $kappa * $slope * $slope}]
+        if {$quadrature} {
+            # as large again, a quarter cycle ahead of the derivative form
+            lassign [lindex $tones 0] frequency1 amplitude1 phase1
+            lassign [lindex $tones 1] frequency2 amplitude2 phase2
+            set scale [expr {4 * $pi * $pi * $frequency1 * $frequency2 * $amplitude1 * $amplitude2}]
+            set angle [expr {$omega(difference) * $time + $phase2 - $phase1}]
+            set value [expr {$value - $kappa * $scale * sin($angle)}]
+        }
+        foreach name {f1 f2 difference} {
+            lassign $sum($name) real imaginary
+            set angle [expr {$omega($name) * $time}]
+            set sum($name) [list [expr {$real + $value * cos($angle)}] [expr {$imaginary - $value * sin($angle)}]]
+        }
+    }
+    set lines [list "# synthetic" "frequencies $first $second"]
+    foreach name {f1 f2 difference} {
+        lassign $sum($name) real imaginary
+        lappend lines "$name [expr {2 * $real / $count}] [expr {2 * $imaginary / $count}]"
+    }
+    return $lines
+}
+
+check model_kappa_known {
+    foreach kappa {-2.4e-16 3.0e-17} {
+        set result [model::twotone_kappa [model_case phasors_known.txt [phasor_lines $kappa]]]
+        expect {abs([dict get $result kappa] / $kappa - 1) < 1e-6} "kappa [dict get $result kappa] for $kappa"
+        expect {abs([dict get $result imaginary_share]) < 1e-6} "imaginary share [dict get $result imaginary_share]"
+    }
+
+    # |P_d| = |kappa| w1 w2 |P1| |P2| against the mean tone of 45.5 mV
+    set pi [expr {acos(-1)}]
+    set product [expr {2.4e-16 * 4 * $pi * $pi * 7 * 8 / 1.28e-6 / 1.28e-6 * 0.050 * 0.041}]
+    set result [model::twotone_kappa [model_case phasors_known.txt [phasor_lines -2.4e-16]]]
+    expect {[near [dict get $result im2_dbc] [expr {20 * log10($product / 0.0455)}] 1e-6]} "im2 [dict get $result im2_dbc] dBc"
+}
+
+check model_kappa_form {
+    set result [model::twotone_kappa [model_case phasors_quadrature.txt [phasor_lines -2.4e-16 1]]]
+    expect {[near [dict get $result imaginary_share] [expr {-sqrt(0.5)}] 1e-6]} "imaginary share [dict get $result imaginary_share]"
+    expect {abs([dict get $result kappa] / -2.4e-16 - 1) < 1e-6} "kappa [dict get $result kappa]"
+}
+
+check model_kappa_bad {
+    expect_error {model::twotone_kappa [file join $cases model_phasors_garbled.txt]} "*not a number*"
+    expect_error {model::twotone_kappa [file join $cases model_phasors_absent.txt]} "*no file*"
+    set lines [phasor_lines -2.4e-16]
+    expect_error {model::twotone_kappa [model_case phasors_short.txt [lrange $lines 0 end-1]]} "*no difference line*"
+    expect_error {model::twotone_kappa [model_case phasors_twice.txt [linsert $lines 2 [lindex $lines 2]]]} "*twice*"
+    expect_error {model::twotone_kappa [model_case phasors_zero.txt [lreplace $lines 3 3 "f2 0.0 0.0"]]} "*no tone at f2*"
+    expect_error {model::twotone_kappa [model_case phasors_order.txt [lreplace $lines 1 1 "frequencies 6.25e6 5.46875e6"]]} "*0 < f1 < f2*"
+}
+
+check model_parameter_key {
+    set path [model_case parameters_key.txt {"step_ns 0.02" "twotone_kappa_s2_per_v -2.4e-16 -3.1e-15"}]
+    set values [model::parameter $path twotone_kappa_s2_per_v 2]
+    expect {[lindex $values 0] == -2.4e-16 && [lindex $values 1] == -3.1e-15} "values $values"
+    expect_error {model::parameter $path bandwidth_hz 2} "*has no bandwidth_hz*"
+    expect_error {model::parameter [model_case parameters_one.txt {"twotone_kappa_s2_per_v -2.4e-16"}] twotone_kappa_s2_per_v 2} "*cannot read*"
+    expect_error {model::parameter [model_case parameters_bad.txt {"twotone_kappa_s2_per_v -2.4e-16 slow"}] twotone_kappa_s2_per_v 2} "*not a number*"
+}
+
+check model_parameters_case {
+    lassign [model::parameter [file join $cases model_parameters_tt.txt] twotone_kappa_s2_per_v 2] fast slow
+    expect {$fast != 0} "kappa $fast $slow"
+}

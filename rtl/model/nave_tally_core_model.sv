@@ -1,10 +1,19 @@
 // Real-number model of the analog core (follower, ring and level shifters).
 // vin plus the follower's input-referred noise passes through the follower's
-// closed-loop bandwidth and measured DC transfer (one per mode) to vring. The ring's phase, in
-// edges, integrates 22 times the tuning curve f(vring), and each tap clock edge
-// leaves when the phase reaches that edge's measured phase, one shifter delay
-// and one tap-clock latency later. Every number comes from the parameter file,
-// which the model testbench writes from this corner's transistor runs.
+// closed-loop bandwidth and measured DC transfer g (one per mode) to vring, and a
+// term in the square of vring's slope is added. The ring's phase, in edges,
+// integrates 22 times the tuning curve f(vring), and each tap clock edge leaves when
+// the phase reaches that edge's measured phase, one shifter delay and one tap-clock
+// latency later. Every number comes from the parameter file, which the model
+// testbench writes from this corner's transistor runs.
+//
+//   vin_f' = 2 pi f_bw (vin + n(t) - vin_f)
+//   vring  = g(vin_f) + kappa (d g(vin_f) / dt)^2
+//   phi'   = 22 f(vring)
+//
+// The slope term is the follower's own product. The loop's compensation current
+// charges vring's capacitors through M1, and M1's VSG bends with its current. kappa
+// is measured with two tones on the transistor core (benches/model_twotone.spice).
 
 module nave_tally_core_model (
   input  real         vin,
@@ -19,6 +28,7 @@ module nave_tally_core_model (
   localparam int Edges  = 22;
   localparam int Points = 9;
   localparam real Pi    = 3.14159265358979;
+  localparam real Band [2] = '{6.25e6, 1.5625e6};
 
   // Parameters
   real step;
@@ -30,10 +40,15 @@ module nave_tally_core_model (
   real edge_phase [Edges];
   real edge_delay [Edges];
   real tap_latency [11];
+  real kappa [2];
+  real slope_limit [2];
 
   // State
   real vin_noisy;
   real vin_filtered;
+  real vin_before;
+  real vring_static;
+  real vring_slope;
   real vring;
   real frequency;
   real phase;
@@ -144,12 +159,16 @@ module nave_tally_core_model (
           for (int k = 0; k < 11; k++) found = $fscanf(file, "%f", tap_latency[k]);
           seen |= 128;
         end
+        "twotone_kappa_s2_per_v": begin
+          found = $fscanf(file, "%f %f", kappa[0], kappa[1]);
+          seen |= 256;
+        end
         default: $fatal(1, "core model: unknown key %s in %s", key, path);
       endcase
       if (found < 1) $fatal(1, "core model: cannot read the values of %s in %s", key, path);
     end
     $fclose(file);
-    if (seen != 255) $fatal(1, "core model: %s lacks keys (mask %0d)", path, seen);
+    if (seen != 511) $fatal(1, "core model: %s lacks keys (mask %0d)", path, seen);
     if (step <= 0.0 || random_state == 0) $fatal(1, "core model: step and seed must be positive");
     for (int i = 1; i < Points; i++)
       if (transfer_vin[i] <= transfer_vin[i-1] || tuning_vring[i] <= tuning_vring[i-1])
@@ -158,6 +177,11 @@ module nave_tally_core_model (
     spline_prepare(transfer_vin, transfer_vring[0], transfer_curve[0]);
     spline_prepare(transfer_vin, transfer_vring[1], transfer_curve[1]);
     spline_prepare(tuning_vring, tuning_hz, tuning_curve);
+
+    // Steepest full-scale sine in each band. kappa was measured with in-band tones,
+    // and a step would square a slope many times that, so the slope is held there.
+    for (int mode = 0; mode < 2; mode++)
+      slope_limit[mode] = Pi * Band[mode] * (transfer_vring[mode][Points-1] - transfer_vring[mode][0]);
     vin_filtered = vin;
     phase        = 0.0;
     ck           = held_levels();
@@ -172,12 +196,19 @@ module nave_tally_core_model (
 
   // Follower
   // One pole at the closed-loop bandwidth. The noise is white at the density that
-  // .noise gives over the band, sampled once a step.
+  // .noise gives over the band, sampled once a step. Both ends of the slope use the
+  // present mode's table, so that a mode change is not read as a jump in vring.
   always begin
     #(step);
     vin_noisy    = vin + noise_density[slow] / $sqrt(2.0 * step * 1e-9) * gaussian();
+    vin_before   = vin_filtered;
     vin_filtered = vin_filtered + (1.0 - $exp(-2.0 * Pi * bandwidth[slow] * step * 1e-9)) * (vin_noisy - vin_filtered);
-    vring        = spline(transfer_vin, transfer_vring[slow], transfer_curve[slow], vin_filtered);
+    vring_static = spline(transfer_vin, transfer_vring[slow], transfer_curve[slow], vin_filtered);
+    vring_slope  = (vring_static - spline(transfer_vin, transfer_vring[slow], transfer_curve[slow], vin_before))
+                   / (step * 1e-9);
+    if (vring_slope > slope_limit[slow]) vring_slope = slope_limit[slow];
+    if (vring_slope < -slope_limit[slow]) vring_slope = -slope_limit[slow];
+    vring        = vring_static + kappa[slow] * vring_slope * vring_slope;
   end
 
   // Ring phase and tap clock edges

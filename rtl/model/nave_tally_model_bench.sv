@@ -102,12 +102,13 @@ module nave_tally_model_bench;
   end
 
   // Stimulus
-  // Lines of "dc VIN PERIODS" or "tone OFFSET AMPLITUDE HERTZ PERIODS", played in order
-  // from time zero; a tone's phase starts at its segment.
+  // Lines of "dc VIN PERIODS", "tone OFFSET AMPLITUDE HERTZ PERIODS" or "twotone OFFSET
+  // AMPLITUDE HERTZ HERTZ PERIODS" (amplitude of each tone), played in order from time
+  // zero; a tone's phase starts at its segment.
   initial begin
     string kind;
     int    file, found, periods;
-    real   level, amplitude, hertz, start, stop;
+    real   level, amplitude, hertz, second, start, stop;
 
     if (!$value$plusargs("stimulus=%s", path)) $fatal(1, "model bench: no +stimulus=FILE");
     file = $fopen(path, "r");
@@ -129,6 +130,16 @@ module nave_tally_model_bench;
         stop      = start + periods * period;
         while ($realtime < stop) begin
           vin = level + amplitude * $sin(2.0 * Pi * hertz * 1e-9 * ($realtime - start));
+          #(vin_step);
+        end
+      end else if (kind == "twotone") begin
+        found = $fscanf(file, "%f %f %f %f %d", level, amplitude, hertz, second, periods);
+        if (found != 5) $fatal(1, "model bench: cannot read a twotone line of %s", path);
+        start     = $realtime;
+        stop      = start + periods * period;
+        while ($realtime < stop) begin
+          vin = level + amplitude * ($sin(2.0 * Pi * hertz * 1e-9 * ($realtime - start))
+                                     + $sin(2.0 * Pi * second * 1e-9 * ($realtime - start)));
           #(vin_step);
         end
       end else begin

@@ -99,7 +99,7 @@ correction takes it past 50 dB at every corner.
 | Analog core, fast mode, tt | 0.684 mW | power testbench, CI check of commit 88cbbe2 |
 | Logic at 100 MS/s, tt | 41.1 mW | OpenSTA power report of the routed logic in that check: tap clocks at 368 MHz (the top of the range), Gray bit i toggling at f / 2^(i+1), other nets 0.2 times a clk period |
 | Ring with its level shifters | 34.90 x 12.14 um (424 um2) | layout/ring.tcl |
-| Follower | 164.0 x 67.3 um (11037 um2) | layout/fvf.tcl |
+| Follower | 232.9 x 67.3 um (15676 um2) | layout/fvf.tcl |
 | Logic, standard cells | 185419 um2, 16692 cells | the flow in that check |
 
 Most of the logic's power and area is the correction, whose four Horner steps take six

@@ -122,6 +122,68 @@ flowing and en low, the core draws 0.15 to 0.24 mA (startup_follower, every corn
 en low is not a low-power state. At run, vring rises by up to 14 mV and is back within
 3 mV after one period.
 
+### Two tones near the top of the band
+
+A wideband input exposed a product that the static correction cannot remove. Two tones
+of equal amplitude near 5.5 MHz, -3 dBFS together, came out of the converter at 38.1 dB
+of SNDR after correction at tt, with the difference product IM2 at -35.3 dBc, worse than
+before correction (twotone, CI build of commit 7b2c19e).
+
+The cause is the Miller capacitor. Its current, 5.4 pF times the slope of vring, enters Z,
+so M3 carries Ib2 plus that current and M1 carries Ib1 - Ib2 less it. M1's VSG bends with
+its current, so each tone's current squared leaves a term at f2 - f1 on vring, and the
+loop cannot see it because it is M1's own VSG. The term grows with the product of the
+tones' slopes. The block testbench benches/follower_im2.sp (bias, drawn follower and ring
+with its tap clock loads, two tones through 1 kohm, about 50 mV each on vring) takes the
+phasors of vring, of VSG1 = vring - vin and of M1's current (the sense pin):
+
+| Tones (MHz) | M1 current per tone | VSG1 at f2 - f1 | vring at f2 - f1 |
+|---|---|---|---|
+| 0.39 and 1.17 | 1.7 uA | -56.2 dBc | -55.2 dBc |
+| 2.34 and 3.13 | 6.0 uA | -48.4 dBc | -48.2 dBc |
+| 5.08 and 5.86 | 11.6 uA | -36.8 dBc | -36.8 dBc |
+
+The product sits in VSG1, while M1's current carries only 0.05 uA at f2 - f1, so it is
+M1's curvature and not a current that the loop lets through. 11.6 uA per tone and the
+measured 0.73 mV give d^2 VSG1 / dI^2 = 1.1e7 V/A^2, which is 1 / (gm1 I1) with
+gm1 = 1.34 mS and I1 = 75 uA, as weak inversion predicts. The lowest pair sits on a floor
+near -55 dBc whose phase stays near -90 deg, as a slow drift of vring across the record
+gives, and the floor is the same after the change below. Taking the current out of M1
+confirms the path. A shunt capacitor from Z to vdda in place of the Miller units cut M1's
+current to 3.5 uA and the product to -52.1 dBc, but it left 37.9 deg of loop margin
+(doc/failures.md).
+
+The fix keeps the Miller compensation and gives its current another source. Two MIM
+units (CF, 3.6 pF) run from vin into the bias reference node ibias, which is now the
+follower's eleventh pin. The reference diode passes CF's current on to the Ib1 units
+three times over and, through MN2 and the PMOS diode, to the Ib2 units once, so Ib1 - Ib2
+moves by twice CF's current. Because vring follows vin, that matches the Miller current,
+and M1's current stays flat. Everything on the loop's path is unchanged, and the
+capacitor adds no noise source. CF's size was swept (2.7, 3.6 and 4.5 pF gave -57.0,
+-60.4 and -58.1 dBc at tt), and beyond 3.6 pF the follower peaks at 5.5 MHz.
+
+| Corner | M1 current per tone | vring at f2 - f1, before | after |
+|---|---|---|---|
+| tt | FIN_TT_M1 | -36.8 dBc | FIN_TT_IM2 |
+| slow_cold | FIN_SC_M1 | | FIN_SC_IM2 |
+| fast_hot | FIN_FH_M1 | | FIN_FH_IM2 |
+
+The figures after come from follower_im2 on the drawn follower with CF (own runs at tones
+of 5.08 and 5.86 MHz). On the whole converter the two tones now read TT_SNDR dB after
+correction at tt, SC_SNDR dB at slow_cold and FH_SNDR dB at fast_hot (doc/datasheet.md).
+At slow_cold what is left is the quantizer's own spurs near the tones, which the
+uncorrected record shows as well, so the margin there is small.
+
+Slow mode keeps one unit of each mirror, so the feedforward gives only a quarter of the
+current that it would need. At the top of the slow band (1.17 and 1.56 MHz, tt) the
+product falls from -35.0 to FIN_SLOW dBc only. A slow-mode feedforward would need four
+times the capacitance or its own switched mirror, and this stays open in signoff/pending.
+
+vring reaches vin through M1's gate capacitance and the 1 kohm source, so the
+feedforward closes a second path around the loop. It costs margin in fast mode at
+slow_cold, where the loop now reads 50.4 deg at the top input against 58.7 deg before
+(loop, CI figures in doc/datasheet.md).
+
 ### Ring
 
 Eleven sky130_fd_sc_hd__inv_2 stages run from vring. We chose inv_2 over inv_1 for the
@@ -170,7 +232,7 @@ its own in signoff/ for DRC, LVS, extraction and one row on the block alone.
 | Block | Size | Area | Own row |
 |---|---|---|---|
 | ring | 34.90 x 12.14 um | 424 um2 | stage_spread: largest less smallest stage delay at mid-scale, at most 2.2 % of the mean |
-| fvf | 164.0 x 67.3 um | 11037 um2 | follower_dc_gain: vring over vin from the bottom input to the top, follower alone under a poly load of 36 uA, 0.90 to 1.00 |
+| fvf | 232.9 x 67.3 um | 15676 um2 | follower_dc_gain: vring over vin from the bottom input to the top, follower alone under a poly load of 36 uA, 0.90 to 1.00 |
 
 ![ring](ring_layout.png)
 
@@ -202,7 +264,11 @@ The follower places M2 as one array of four rows of 60 fingers (upper left), and
 two rows of 84 fingers in units D C B A A B C D with two dummies at each end (upper
 right), so that M1A alone in slow mode and all four segments in fast mode share one
 centroid. The MIM units form one row below them: the two decoupling units, then the
-three Miller units beside Z with RZ next to them. Force (M2's drain) and sense (M1's
+three Miller units beside Z with RZ next to them, and the two feedforward units CF1 and
+CF2 at the right end, 3 um clear of the last Miller unit. Their bottom plates hang from
+vin's column, and ibias rises from their top plates on metal4 to a pin on the top edge
+above CF1. That pin is not beside ib1, vb and ib2, because the way there would run along
+the Kelvin pair and Z. Force (M2's drain) and sense (M1's
 source) leave as a Kelvin pair at the top edge, side by side, and the core joins them at
 that one point of the vring strap. Magic extracts each finger as its own device, and
 finger by finger the loop testbench ran past its 20 minutes, so the netlist that the
@@ -213,7 +279,8 @@ the same either way to 0.01 deg.
 Magic's extraction of the follower puts 248 fF between force and zc and 263 fF from
 force to vssa. Most of it looks like metal4 over metal3 counted inside the MIM area
 (0.084 fF/um2 times that area), which would add about 4.6 % to the Miller capacitor and
-4 % to the decoupling. We have left it in the simulated netlist and listed it to be
+4 % to the decoupling. It also puts 163 fF between ibias and vin, most likely the
+same count over the feedforward units. We have left it in the simulated netlist and listed it to be
 checked. M2's four copies come from one device with mult=4, so they share one mismatch
 draw; M2 acts as one device, so its own mismatch does not matter here.
 
@@ -297,8 +364,17 @@ by its DC transfer g(v), and the ring's phase phi, counted in edges, integrates 
 tuning curve f(vring):
 
     vin_f' = 2 pi f_bw (vin + n(t) - vin_f)
-    vring  = g(vin_f)
+    vring  = g(vin_f) + kappa (d g(vin_f) / dt)^2
     phi'   = 22 f(vring)
+
+The second term of vring is the follower's two-tone product: M1's VSG bends with the
+compensation current that flows through it, and that current follows vring's slope. The
+slope is taken once a step from g at this step's and the previous step's vin_f, both in
+the present mode's table, and it is held at the steepest full-scale sine of the mode's
+band (pi times the band times vring's range), because kappa was measured with in-band
+tones and a step would square a far larger slope. The noise reaches the slope term too,
+and at tt it adds about 2 uVrms in band against 26 uVrms of input noise (a replay of the
+follower step, not kept).
 
 Edge e of the 22 tap-clock edges leaves when phi passes its measured phase theta_e
 (mod 22), and the tap clock changes level d_e + l_k later, where d_e is that edge's
@@ -316,6 +392,20 @@ interpolated inside its step.
 | f_bw | -3 dB point of vring over vin in .ac, both modes, resistive ring load (model_follower) |
 | n(t) | white, at the density that .noise gives for bias and follower over each mode's band, 10 kHz up (model_follower) |
 | l_k | tap-clock insertion delays from the flow, less the earliest (flow/tap_latency.txt) |
+| kappa, fast mode | Re(P_d / (conj(D1) D2)), with D = j w P, from the phasors P of vring at f1 and f2 and P_d at f2 - f1. The core runs on transistors with the ring running, and two tones at 4.6875 and 6.25 MHz, -3 dBFS together, come through 1 kohm over a 0.64 us record after 0.6 us (model_twotone) |
+| kappa, slow mode | 0 |
+
+Before the feedforward, kappa read -2.44e-16 s^2/V at tt and the model's two-tone record
+gave IM2 at -36.7 dBc after correction, against -35.3 dBc on transistors. With the
+feedforward, the block run's product at f2 - f1 lies almost wholly in quadrature with the
+slope-squared form (imaginary share 0.99), kappa falls to -3.8e-18 s^2/V, and the model
+reads IM2 at -82.5 dBc against -57.1 dBc on transistors (model, tt, no mismatch). What is
+left on the transistors is therefore not this term, and that disagreement is listed in
+signoff/pending. Slow mode carries no term. Its block run would need 1.3 us of settling and
+a 2.56 us record, three times the CPU time of the fast run, and one such run at tt read
+kappa = -4.42e-15 s^2/V before the feedforward. The slow tone at 281 kHz moved by 0.1 dB
+with that value, so the slow rows do not depend on it, but the model's slow two-tone
+figures must not be quoted.
 
 What the model leaves out: the ring's own jitter (ngspice devices are silent in transient,
 so the noise is an estimate from .noise and white), the shifter delay's change with vring
@@ -323,10 +413,12 @@ so the noise is an estimate from .noise and white), the shifter delay's change w
 sample instants), and the ring's load step at run.
 
 The model testbench (benches/model.tcl) runs as one command testbench at each corner and
-mismatch sample. It simulates model_ring, model_follower and model_dc on transistors
+mismatch sample. It simulates model_ring, model_follower, model_twotone and model_dc on transistors
 through signoff's netlists, writes the parameter file, and then runs the model: a
 33-level DC staircase in each mode and the Tcl fit, a -3 dBFS tone of 2048 samples in
-each mode through the fitted correction, and the five DC inputs of model_dc. model_dc is
+each mode through the fitted correction, a fast-mode two-tone record of 2048 samples at
+5.078125 and 5.859375 MHz (bins 104 and 120, the converter's two-tone tones), and the five
+DC inputs of model_dc. model_dc is
 the whole converter on transistors (extracted ring and follower, schematic bias) at
 those five inputs. The agreement figure is the largest difference of mean raw codes,
 in percent of the transistors' full-scale code (top mean less bottom mean).

@@ -22,6 +22,22 @@ best figure.
 | The loop margin in slow mode at slow_cold with vin at the bottom is 50.6 deg on the schematic and 50.8 deg on the drawn follower, under the 52 deg aimed at (review V1); the CI check reads 50.2 deg with the drawn ring as well. | M2's larger gate on Z. A larger RZ in both modes raises slow mode to 56 deg but drops fast mode at slow_cold to 22.5 deg (review run). | None in the follower. With the bottom of the range at 0.050 V (below), vring at the bottom sits higher and the margin there is 53.9 deg (loop, CI check of commit c661686). |
 | Simulated finger by finger, the drawn follower made the loop testbench run past its 20 minutes. | Magic extracts each of the 432 fingers as its own device, and the loop testbench holds four followers. | scripts/fingers.tcl merges each group of parallel fingers into one instance and keeps every extracted capacitor. The loop margin at tt agrees with the finger-by-finger netlist within 0.01 deg. |
 
+## Follower at the top of the band
+
+The block figures below come from the follower_im2 testbench (drawn ring, follower netlists
+edited from the extracted one, schematic bias, tt, fast mode, tones at 5.08 and 5.86 MHz of
+about 50 mV each on vring), and the loop margins from the loop testbench on the same
+netlists. Before any change vring carried the difference product at -36.8 dBc, M1 carried
+11.6 uA of each tone, and the converter's two-tone SNDR after correction was 38.1 dB at tt
+(twotone).
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Upper band, attempt 1: the three Miller units moved to a shunt capacitor from Z to vdda, six units (10.8 pF). vring's product fell to -52.1 dBc (-51.1 dBc with RZ kept in series), but the loop margin at tt fell to 37.9 deg in fast mode (21.9 deg with RZ), against the row's 45. | Without pole splitting the output pole stays near (gm1 + ring conductance) / C_out, about 45 MHz, and the shunt capacitor sets the crossover at gm2 / Cz, so a 60 deg margin needs about 25 pF, whose own current through M1 would undo most of the gain. | Attempt 2. |
+| Upper band, attempt 2: the shunt capacitor with M1 and its current doubled (160 uA, eight segments' width) and M2 widened by half, so that gm1 I1 rises four times. The product reached -54.1 dBc with six units and -53.8 dBc with nine, but the margin fell to 12.8 and 31.5 deg in fast mode. | The larger M1 loads the fold node Y, and the larger gm2 raises the crossover, so the loop needed still more capacitance. With M1 near constant current the residue was no longer M1's curvature. | Attempt 3: keep the Miller compensation and cancel its current in M1 instead. |
+| Upper band, attempt 3: Ib1's sink moved into the follower as an NMOS mirror (1:4, fed with 30 uA from the bias, 7.5 uA in slow mode) whose input took a MIM capacitor from vin. The product fell to -53.7 dBc in fast mode and to -50.5 dBc at the top of the slow band (-35.0 dBc before), with 56.4 deg of margin, but the noise row read 48.4, 39.9 and 54.1 uVrms at tt, slow_cold and fast_hot (noise, schematic mirror), against 50. | The mirror's feed passed through three more devices (MN2, MP0 and the PMOS feed), each of whose noise reached Ib1 with a gain of 4 to 6, where the old Ib1 came from the reference with a gain of 3. | Attempt 4: the same capacitor into the bias reference node, which adds no device. |
+| Upper band, attempt 4, capacitor size: 2.7 pF from vin to ibias gave -57.0 dBc, 3.6 pF -60.4 dBc and 4.5 pF -58.1 dBc, the last with 0.6 dB of peaking at 5.5 MHz. | Past the best size the feedforward overshoots the Miller current, and its phase, set by the reference node and the Ib2 mirror, no longer matches. | Two MIM units (3.6 pF), the design as built. |
+
 ## Ring and level shifters
 
 | What failed | Cause | Fix |
