@@ -1,5 +1,7 @@
 # Parameters of the real-number model from block runs, and its records
 
+package require math::linearalgebra
+
 namespace eval model {
     variable edges 22
     variable taps 11
@@ -132,19 +134,51 @@ proc model::slow_shift {path levels} {
         numbers [lrange $line 1 end] 3 $path
         lappend sweep([lindex $line 0]) [lrange $line 2 3]
     }
-    set shifts {}
+    foreach mode {fast slow} {
+        if {![info exists sweep($mode)]} { set sweep($mode) {} }
+    }
+
+    # slow less fast at every input both sweeps share
+    set inputs {}
+    set differences {}
+    foreach point $sweep(slow) {
+        lassign $point vin slow
+        foreach other $sweep(fast) {
+            if {abs([lindex $other 0] - $vin) < 1e-6} {
+                lappend inputs $vin
+                lappend differences [expr {$slow - [lindex $other 1]}]
+            }
+        }
+    }
     foreach level $levels {
         set vin [lindex $level 0]
         foreach mode {fast slow} {
-            set found($mode) {}
-            if {[info exists sweep($mode)]} {
-                foreach point $sweep($mode) {
-                    if {abs([lindex $point 0] - $vin) < 1e-6} { set found($mode) [lindex $point 1] }
-                }
+            if {[lsearch -exact -real [lmap point $sweep($mode) {expr {round([lindex $point 0] / 1e-6)}}] [expr {round($vin / 1e-6)}]] < 0} {
+                error "model: the $mode sweep in $path has no point at $vin V"
             }
-            if {$found($mode) eq {}} { error "model: the $mode sweep in $path has no point at $vin V" }
         }
-        lappend shifts [expr {$found(slow) - $found(fast)}]
+    }
+
+    # A least-squares parabola through the differences, read at the levels. A DC sweep
+    # can land one point a millivolt off its neighbours, and a kink of that size in the
+    # slow transfer costs slow mode several dB of SFDR after correction.
+    set sums [lrepeat 5 0.0]
+    set moments [lrepeat 3 0.0]
+    foreach vin $inputs difference $differences {
+        for {set k 0} {$k < 5} {incr k} { lset sums $k [expr {[lindex $sums $k] + $vin ** $k}] }
+        for {set k 0} {$k < 3} {incr k} { lset moments $k [expr {[lindex $moments $k] + $difference * $vin ** $k}] }
+    }
+    if {[llength $inputs] < 3} { error "model: the sweeps in $path share [llength $inputs] inputs, too few for the slow shift" }
+    set matrix {}
+    for {set row 0} {$row < 3} {incr row} {
+        lappend matrix [lrange $sums $row [expr {$row + 2}]]
+    }
+    set coefficients [::math::linearalgebra::solveGauss $matrix $moments]
+    set shifts {}
+    foreach level $levels {
+        set vin [lindex $level 0]
+        lassign $coefficients c0 c1 c2
+        lappend shifts [expr {$c0 + $c1 * $vin + $c2 * $vin * $vin}]
     }
     return $shifts
 }

@@ -154,6 +154,26 @@ check model_slow_shift {
     expect_error {model::slow_shift [model_case transfer_short.txt [lrange $lines 0 end-1]] $levels} "*slow sweep*no point at 0.34*"
 }
 
+check model_slow_shift_ignores_one_point {
+    # One fast point a millivolt high, at level 4 (0.172 V), in either sweep: the shift
+    # follows the other points, within 0.2 mV of the true 0.002 + 0.001 point.
+    set levels [model::read_levels [model_case levels_glitch.txt [level_lines 9]]]
+    foreach glitch {fast slow} sign {1.0 -1.0} {
+        set lines {}
+        foreach mode {fast slow} offset {0.0 0.002} {
+            for {set point 0} {$point <= 16} {incr point} {
+                set vin [expr {0.004 + 0.021 * $point}]
+                set vring [expr {1.0 + $vin + $offset + ($mode eq "slow" ? 0.001 * $point : 0.0)}]
+                if {$mode eq $glitch && $point == 8} { set vring [expr {$vring + $sign * 0.001}] }
+                lappend lines "$mode $point $vin $vring"
+            }
+        }
+        set shifts [model::slow_shift [model_case transfer_glitch.txt $lines] $levels]
+        expect {[near [lindex $shifts 4] 0.010 2e-4]} "shift [lindex $shifts 4] at the glitch ($glitch)"
+        expect {[near [lindex $shifts 0] 0.002 2e-4] && [near [lindex $shifts 8] 0.018 2e-4]} "shifts $shifts ($glitch)"
+    }
+}
+
 # Two tones on bins 7 and 8 of a 1.28 us record, of unequal amplitude and phase, plus
 # kappa (dv/dt)^2 computed in the time domain. The phasors come from a DFT of the
 # samples, so the test also holds the product-to-sum step of the formula.

@@ -73,6 +73,44 @@ block runs on those netlists at the same corner and mismatch sample. Figures at 
 no sample number are without mismatch. Every figure in this table comes from the clean-clone CI check of commit 88cbbe2 (`.ci/run` with an empty HOME, SIGNOFF PASS on all three configurations),
 unless the row names another run.
 
+## Upper band
+
+Two tones of equal amplitude near the top of the band, -3 dBFS together, over 256
+samples in fast mode: 5.078125 and 5.859375 MHz, so that IM2 (f2 - f1) lands at
+0.78 MHz and IM3 (2 f1 - f2) at 4.30 MHz. Figures after correction, with the correction
+fitted from the same testbench's transistor DC sweep (twotone testbench, whole converter,
+drawn follower and ring, schematic bias).
+
+| Corner | SNDR | SFDR | IM2 | IM3 | SNDR before correction | Source |
+|---|---|---|---|---|---|---|
+| tt | TT_SNDR dB | TT_SFDR dB | TT_IM2 dBc | TT_IM3 dBc | TT_RAW dB | CI check of commit CI_COMMIT (project row twotone_tt) |
+| slow_cold | 47.1 dB | 47.8 dB | -55.6 dBc | -47.8 dBc | 35.3 dB | `make band-twotone` at commit d16f69d |
+| fast_hot | 51.4 dB | 55.6 dB | -70.2 dBc | -57.8 dBc | 36.7 dB | `make band-twotone` at commit d16f69d |
+
+Before the follower's feedforward, the same testbench read 38.1 dB at tt (IM2 -35.3
+dBc, build of commit 7b2c19e) and 40.6 dB at slow_cold (IM2 -38.0 dBc, the old follower
+netlist in a run by hand). The IM3 left at slow_cold is larger after correction than
+before it (-50.1 dBc), and it is not the follower's: vring carries IM3 at -66.8 dBc there
+(follower_im2).
+
+One tone at -1 dBFS across the band, tt, 256 samples, after correction (`make band` at
+commit d16f69d; each run's folder is build/band/tone/spec/tone/tt_cycles_N_dbfs_-1.0):
+
+| Tone | SNDR | SFDR | SNDR before correction | Run (cycles in 256 samples) |
+|---|---|---|---|---|
+| 1.171875 MHz | 51.6 dB | 54.6 dB | 29.9 dB | 3 |
+| 2.734375 MHz | 47.5 dB | 48.0 dB | 30.9 dB | 7 |
+| 4.296875 MHz | 57.2 dB | 62.9 dB | 57.5 dB | 11 |
+| 5.859375 MHz | 58.2 dB | 66.5 dB | 58.0 dB | 15 |
+
+Above 3.1 MHz the harmonics fall out of the band, so the tone's own SNDR is the
+quantizer's. At 2.73 MHz the second harmonic lands at 5.47 MHz and reads -48.0 dBc after
+correction. The old follower gave the same there (47.8 dB SNDR, SFDR 48.3 dB, one run by
+hand at commit d16f69d with the old follower netlist), so this harmonic is not the Miller
+path that the feedforward removes. It is listed in signoff/pending.
+
+![SNDR and SFDR against input frequency](band.png)
+
 ## Untrimmed figures
 
 The raw code is untrimmed. Its line and its SFDR before correction are given below

@@ -55,7 +55,9 @@ mirrored through a 20 uA PMOS diode, give Ib2 = 40 uA into Z. A narrow NMOS diod
 with 10 uA makes the cascode gate bias Vb, so Y sits near 0.35 V. Slow mode opens three
 units of each with switches in their sources (the fourth has an identical switch that
 is always on). The mirror gain stays at 3 and every mirror device is 2 um long, because
-the reference's flicker noise reaches the input through M1.
+the reference's flicker noise reaches the input through M1. The reference node also
+carries the follower's feedforward capacitors from vin (see Two tones near the top of the
+band), so the core joins the follower's ibias pin to it.
 
 The bias runs whenever ibias flows, and so does the follower. One finger of the
 reference drives a detector against a weak PMOS pull-up (about 1 uA), and an inverter
@@ -162,21 +164,23 @@ and M1's current stays flat. Everything on the loop's path is unchanged, and the
 capacitor adds no noise source. CF's size was swept (2.7, 3.6 and 4.5 pF gave -57.0,
 -60.4 and -58.1 dBc at tt), and beyond 3.6 pF the follower peaks at 5.5 MHz.
 
-| Corner | M1 current per tone | vring at f2 - f1, before | after |
-|---|---|---|---|
-| tt | FIN_TT_M1 | -36.8 dBc | FIN_TT_IM2 |
-| slow_cold | FIN_SC_M1 | | FIN_SC_IM2 |
-| fast_hot | FIN_FH_M1 | | FIN_FH_IM2 |
+| Corner | M1 current per tone | vring at f2 - f1 |
+|---|---|---|
+| tt | 3.5 uA (11.6 uA before) | -61.2 dBc (-36.8 dBc before) |
+| slow_cold | 2.9 uA | -56.5 dBc |
+| fast_hot | 3.5 uA | -60.0 dBc |
 
-The figures after come from follower_im2 on the drawn follower with CF (own runs at tones
-of 5.08 and 5.86 MHz). On the whole converter the two tones now read TT_SNDR dB after
-correction at tt, SC_SNDR dB at slow_cold and FH_SNDR dB at fast_hot (doc/datasheet.md).
-At slow_cold what is left is the quantizer's own spurs near the tones, which the
-uncorrected record shows as well, so the margin there is small.
+These come from follower_im2 on the drawn follower with CF (own runs, tones at 5.08 and
+5.86 MHz). The runs before the change were made at tt only. On the whole converter the two tones now read TT_SNDR dB after
+correction at tt, 47.1 dB at slow_cold and 51.4 dB at fast_hot (doc/datasheet.md). At
+slow_cold what is left is IM3 at -47.8 dBc after correction, which vring does not carry
+(-66.8 dBc), so the 1.1 dB of margin there is set elsewhere in the converter. One tone at
+2.73 MHz and -1 dBFS leaves its second harmonic at -48.0 dBc after correction with either
+follower, so that harmonic is not this path either. Both are listed in signoff/pending.
 
 Slow mode keeps one unit of each mirror, so the feedforward gives only a quarter of the
 current that it would need. At the top of the slow band (1.17 and 1.56 MHz, tt) the
-product falls from -35.0 to FIN_SLOW dBc only. A slow-mode feedforward would need four
+product falls from -35.0 to -39.8 dBc only (follower_im2, slow mode). A slow-mode feedforward would need four
 times the capacitance or its own switched mirror, and this stays open in signoff/pending.
 
 vring reaches vin through M1's gate capacitance and the 1 kohm source, so the

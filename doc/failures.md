@@ -68,6 +68,7 @@ netlists. Before any change vring carried the difference product at -36.8 dBc, M
 |---|---|---|
 | The model read 49.1 dB of slow-mode SNDR after correction at slow_cold, against the specification's 52 dB (model, no mismatch, range 0.004 to 0.340 V). Fast mode read 48.5 dB. | The ring's tuning curve at slow_cold bends hard near the bottom of the range, where vring sits near the PMOS threshold: 52 MHz at the bottom against 340 MHz at the top. The degree-4 correction left an SFDR of 49.7 dB. | The bottom of the range moved to 0.050 V. Rerunning the same parameters with the bottom at 0.040, 0.050, 0.070 and 0.100 V gave 55.4, 57.4, 58.8 and 60.6 dB in slow mode at slow_cold, but 0.070 V cost fast_hot 0.4 dB against 0.050 V. With the ring run again over the new range, slow mode reads 62.9 dB at slow_cold and 54.5 dB at fast_hot (model, no mismatch). |
 | The model's mean codes at fast_hot read 1.7 % of full scale low at the top input against the whole converter (model, no mismatch). | The core-only ring run used ngspice's 50 ps step limit and ran the ring 1.1 % slow (372.8 against 376.9 MHz at 1.196 V). The converter's logic events force finer steps. | model_ring limits the step to 20 ps (376.56 MHz; 10 ps gave 376.95 and 5 ps 377.05 MHz). |
+| The model read 52.2 dB of slow-mode SNDR at fast_hot in mismatch sample 2 (SFDR 53.9 dB), against 61 dB in the other samples and the specification's 52 dB (model, CI check of commit d16f69d). | The follower's fast-mode DC sweep in model_follower landed one point, 0.15875 V, 0.97 mV above its neighbours, and the slow transfer took the slow less fast difference point by point, so that kink reached the slow table and its fit. | The slow shift is a least-squares parabola through the slow less fast differences at all 65 inputs both sweeps share, read at the nine levels (scripts/model.tcl, with a test of one point a millivolt off in either sweep). |
 | The logic testbench found the last two raws of a slow-mode run corrected with fast-mode scaling when slow changed just after en fell. | The correction read slow from the pin, and raws keep leaving for two clk edges after en falls. | The correction takes the mode from a flip-flop loaded as run rises. |
 | Flow, attempt 1: setup slack -7.20 ns at ss_n40C_1v60, -1.38 ns at tt and -0.54 ns at ff_100C_1v95 (flow testbench, CI check). The tap counters missed by 4.4 ns at ss and the raw sum by 7.2 ns. | Each counter took its next state through Gray to binary, an increment and back, 5.9 ns at ss. The tap clocks were timed at periods 20 to 30 % below the ring's shortest. The decode, difference and 22-input adder tree needed 16 ns in one clk period. | A counter with its next step registered one edge ahead (one gate and an XOR before each flip-flop), tap clocks timed 5 to 8 % below the ring's shortest period (flow/tap_clock.txt), the Gray decode ahead of the resolution register, and the adder tree over three stages. |
 | Flow, attempt 2: -7.25 ns at ss (flow testbench, run by hand). The counters now had 0.26 ns to spare, but the Horner step's add and saturation missed by 7.2 ns, its multiply by 3.2 ns and the output by 2.5 ns. | Two registers per Horner step left a 24 x 7 multiply in one period and a 40-bit add, a barrel shift, a second add and the saturation in the next. The output and the first multiply started at the settings pins, 2 ns into the period. | Six registers per Horner step (two-bit slice products, their sums in fours and in pairs, the scaled product, the add, the saturation), the add cut to the 26 bits that a result inside the saturation limits needs, the settings registered, and the output over two registers. dout now leaves 27 periods after raw. |
