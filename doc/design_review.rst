@@ -362,8 +362,9 @@ equal amplitude near the top of the band, and single tones above 2 MHz, on trans
      - The follower's Miller current flowed through M1, whose VSG bends with its current.
        A feedforward capacitor from vin into the bias reference now makes Ib1 - Ib2 carry
        the same current, so M1 no longer does (doc/design.md). The model's follower carries
-       the measured slope-squared term. Slow mode gets only a quarter of the cancellation
-       and stays open in signoff/pending.
+       the measured slope-squared term. Slow mode gets only a quarter of the cancellation,
+       and the typical tone lost 4 dB to odd harmonics (48.7 dB against the 38 dB row).
+       Both stay open in signoff/pending.
      - ``twotone`` testbench (project row twotone_tt, CI), ``make band`` (SNDR against
        frequency at tt, two tones at slow_cold and fast_hot), ``follower_im2`` own run,
        ``model`` testbench (project row model_twotone at every corner).

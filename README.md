@@ -27,20 +27,22 @@ with a quarter of the follower bias. The design and its blocks are described in
 ## Results
 
 doc/datasheet.md gives every row of the specification at each corner with its source,
-the untrimmed figures, power, area, figures of merit and the model's long records. The
-figures there come from the clean-clone CI check of commit 88cbbe2 (`.ci/run` with an
-empty HOME), which ended in SIGNOFF PASS on all three configurations in 2479 s, unless
-they name another run. In short:
+the untrimmed figures, the upper band, power, area, figures of merit and the model's long
+records. The figures there come from the clean-clone CI check of commit a6e971c (`.ci/run`
+with an empty HOME), which ended in SIGNOFF PASS on all three configurations in 2739 s,
+unless they name another run. In short:
 
 | Row | Limit | Worst over the corners | Where |
 |---|---|---|---|
-| tone_tt, SNDR after correction, -6 dBFS, transistors | at least 38 dB | 52.8 dB (35.1 dB before correction) | tt |
-| model_fast / model_slow, SNDR after correction, -3 dBFS | at least 46 / 52 dB | 50.3 / 57.0 dB | slow_cold, mismatch samples |
-| model_agree, model against transistors | at most 2 % FS | 1.57 % FS | slow_cold, sample 3 |
-| midscale | at most 2 LSB | 1.34 LSB | fast_hot |
+| tone_tt, SNDR after correction, -6 dBFS, transistors | at least 38 dB | 48.7 dB (35.5 dB before correction) | tt |
+| twotone_tt (project row), two tones near 5.5 MHz, -3 dBFS together, transistors | at least 46 dB | 52.9 dB (IM2 -56.7 dBc, IM3 -54.5 dBc) | tt |
+| model_fast / model_slow, SNDR after correction, -3 dBFS | at least 46 / 52 dB | 49.1 / 56.2 dB | mismatch samples |
+| model_twotone (project row), two tones, model | at least 46 dB | 48.0 dB | slow_cold, mismatch samples |
+| model_agree, model against transistors | at most 2 % FS | 1.30 % FS | slow_cold |
+| midscale | at most 2 LSB | 1.27 LSB | fast_hot |
 | startup | at most 8 periods | 8 | every corner |
-| loop_pm | at least 45 deg | 53.9 deg | slow_cold, slow mode |
-| noise, estimated from .noise | at most 50 uVrms | 30.9 uVrms | fast_hot |
+| loop_pm | at least 45 deg | 50.6 deg | slow_cold, fast mode |
+| noise, estimated from .noise | at most 50 uVrms | 30.4 uVrms | fast_hot |
 | power_tt, analog core | at most 3 mW | 0.684 mW | tt |
 | logic_bench, correction, reset | 0 | 0, 0, 0 | |
 | flow_route, flow_setup, flow_hold | 0, at least 0, at least 0 | 0, 0.136 ns (ss), 0.122 ns | |
@@ -48,8 +50,14 @@ they name another run. In short:
 The follower and the ring with its shifters are drawn, and every row that uses them
 simulates their extracted netlists (capacitance only). The bias stays a schematic, so
 signoff labels the converter's rows "schematic". The stretch row for fast-mode SFDR after
-correction misses at slow_cold in all three mismatch samples (58.7 to 59.5 dB against
-60 dB).
+correction misses at slow_cold (58.7 and 58.8 dB in two of three mismatch samples against 60 dB).
+
+Two tones near the top of the band used to leave a difference product of -35 dBc after
+correction, because the follower's Miller current flowed through its sense device. A
+feedforward capacitor from vin into the bias reference now carries that current
+(doc/design.md), and the two-tone SNDR after correction reads 52.9 dB at tt (CI), 47.1 dB
+at slow_cold and 51.4 dB at fast_hot (`make band-twotone`). One tone at -1 dBFS reads 47.5
+to 58.2 dB across the band at tt (`make band`, doc/band.png).
 
 Planted faults caught in CI: the bias mirror drawn at minimum length (noise), a ring wire
 drawn three times longer (stage spread, ring configuration), a binary tap counter (logic
@@ -60,7 +68,8 @@ moves the model's agreement with the transistors, runs with `signoff run --relea
 
 Own runs outside CI: the follower's supply rejection (supply), the midscale spread over
 ten seeds (`make mismatch`) and the corner crossings (`make crossings`), all from the
-first landings and described in doc/design.md.
+first landings, and the follower's two-tone products (follower_im2) and the band sweep
+(`make band`), all described in doc/design.md and doc/datasheet.md.
 
 ## Use
 
@@ -107,15 +116,17 @@ CI (`.ci/run`) installs what it needs and calls `make test`.
 ## Simulation time
 
 The table gives each testbench's runs in the CI check of commit 88cbbe2, with the wall
-time of each run while eight ran at once. The drawn follower is simulated with its
+time of each run while eight ran at once. The twotone row and the model's added block run
+come from the check of commit a6e971c, which took 2739 s on 8 cores (its spec check 2513 s). The drawn follower is simulated with its
 parallel fingers merged (doc/design.md), because finger by finger the loop runs passed
 their 20 minutes.
 
 | Testbench | Runs | Minutes per run | minutes setting |
 |---|---|---|---|
 | flow | 1 | 11.5 (8 threads) | 40 |
-| model | 9 (3 corners, 3 samples) | 3.4 to 4.0 | 30 |
+| model | 9 (3 corners, 3 samples) | 3.4 to 4.0, plus about 1 for model_twotone | 30 |
 | tone | 1 (tt) | 13.4 | 40 |
+| twotone | 1 (tt) | about 13 | 40 |
 | loop | 6 | 6.4 to 7.3 | 20 |
 | midscale | 18 (3 corners, 2 modes, 3 samples) | 1.5 to 2.2 fast, 5.5 to 8.4 slow | 20 |
 | startup | 6 | 1.4 to 1.7 fast, 4.8 to 6.1 slow | 20 |

@@ -35,22 +35,22 @@ correction adds 27 periods.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| tone_tt: SNDR after correction, 1.171875 MHz at -6 dBFS, 256 samples | at least 38 dB | 52.8 dB | | | transistors, extracted |
-| levels_span: top less bottom mean code, fast mode | at least 32 LSB | 55.5 | 57.6 | 54.1 | transistors, extracted |
+| tone_tt: SNDR after correction, 1.171875 MHz at -6 dBFS, 256 samples | at least 38 dB | 48.7 dB | | | transistors, extracted |
+| levels_span: top less bottom mean code, fast mode | at least 32 LSB | 55.7 | 57.7 | 54.3 | transistors, extracted |
 | levels_monotonic | 1 | 1 | 1 | 1 | transistors, extracted |
-| midscale: largest distance from the mean over 64 samples, worst of both modes and 3 mismatch samples | at most 2 LSB | 1.27 | 1.30 | 1.34 | transistors, extracted |
+| midscale: largest distance from the mean over 64 samples, worst of both modes and 3 mismatch samples | at most 2 LSB | 1.25 | 1.14 | 1.27 | transistors, extracted |
 | startup: periods from en until raw settles within 2 LSB, both modes, three inputs | at most 8 | 8 | 8 | 8 | transistors, extracted |
-| loop_pm: follower phase margin, fast / slow mode, worst of bottom and full scale + 5 % | at least 45 deg | 59.9 / 54.3 | 58.7 / 53.9 | 56.3 / 54.2 | transistors, extracted |
-| noise: input-referred, 10 kHz to 6.25 MHz, estimated from .noise | at most 50 uVrms | 26.9 | 21.3 | 30.9 | transistors, extracted follower |
+| loop_pm: follower phase margin, fast / slow mode, worst of bottom and full scale + 5 % | at least 45 deg | 56.6 / 54.1 | 50.6 / 53.7 | 53.0 / 53.9 | transistors, extracted |
+| noise: input-referred, 10 kHz to 6.25 MHz, estimated from .noise | at most 50 uVrms | 26.6 | 21.2 | 30.4 | transistors, extracted follower |
 | power_tt: analog core, fast mode | at most 3 mW | 0.684 | | | transistors, extracted |
-| ring_span: edges per fast sample, top less bottom | at least 32 | 55.5 | 57.5 | 53.5 | transistors, extracted |
+| ring_span: edges per fast sample, top less bottom | at least 32 | 55.5 | 57.1 | 53.5 | transistors, extracted |
 | ring_monotonic | 1 | 1 | 1 | 1 | transistors, extracted |
-| counter_margin: ring's shortest tap period over the timed period, less one | at least 0 % | 4.6 | 8.0 | 7.2 | transistors, extracted |
-| model_fast: SNDR after correction, -3 dBFS, fast mode, worst of 3 samples | at least 46 dB | 53.4 | 50.3 | 53.1 | model |
-| model_slow: the same in slow mode | at least 52 dB | 60.3 | 57.0 | 61.1 | model |
-| model_agree: model against transistors at five DC inputs, worst of 3 samples | at most 2 % FS | 1.36 | 1.57 | 1.18 | model and transistors |
-| model_sfdr_stretch (stretch): SFDR after correction, fast mode | at least 60 dB | 63.8 | 58.7 (missed) | 62.4 | model |
-| model_slow_stretch (stretch): slow-mode SNDR | at least 56 dB | 60.3 | 57.0 | 61.1 | model |
+| counter_margin: ring's shortest tap period over the timed period, less one | at least 0 % | 4.3 | 8.2 | 7.1 | transistors, extracted |
+| model_fast: SNDR after correction, -3 dBFS, fast mode, worst of 3 samples | at least 46 dB | 52.0 | 49.1 | 52.5 | model |
+| model_slow: the same in slow mode | at least 52 dB | 59.1 | 56.2 | 61.0 | model |
+| model_agree: model against transistors at five DC inputs, worst of 3 samples | at most 2 % FS | 0.30 | 1.30 | 0.35 | model and transistors |
+| model_sfdr_stretch (stretch): SFDR after correction, fast mode | at least 60 dB | 62.1 | 58.7 (missed) | 61.6 | model |
+| model_slow_stretch (stretch): slow-mode SNDR | at least 56 dB | 59.1 | 56.2 | 61.0 | model |
 | logic_bench: failed checks of 317011 | 0 | 0 | | | logic RTL and model |
 | correction: outputs off the fit's arithmetic, 241664 codes in 59 settings | 0 | 0 | | | logic RTL |
 | reset: unknown outputs after reset, 365 checks | 0 | 0 | | | logic RTL (Icarus) |
@@ -59,18 +59,20 @@ correction adds 27 periods.
 | flow_route: routing and antenna violations | 0 | 0 | | | routed logic |
 | flow_setup: worst setup slack (ss_n40C_1v60, tt_025C_1v80, ff_100C_1v95) | at least 0 ns | 0.136 (ss), 1.313 (tt), 1.387 (ff) | | | routed logic, OpenSTA, 5 % derate |
 | flow_hold: worst hold slack (the same and ff_n40C_1v95) | at least 0 ns | 0.163 (ss), 0.144 (tt), 0.129 (ff), 0.122 (ff, -40 C) | | | routed logic, OpenSTA, 5 % derate |
-| phase_spacing (project row): closest pair of the 22 tap-clock edges | at least 0.5 of period/22 | 0.87 | 0.74 | 0.87 | transistors, extracted |
-| follower_headroom (project row): least VDS - Vdsat, fast / slow mode | at least 50 mV | 158.7 / 219.4 | 58.3 / 63.9 | 165.7 / 233.4 | transistors, extracted |
-| stage_spread (ring configuration) | at most 2.2 % | 1.75 | 1.77 | 1.70 | extracted ring |
+| phase_spacing (project row): closest pair of the 22 tap-clock edges | at least 0.5 of period/22 | 0.87 | 0.71 | 0.87 | transistors, extracted |
+| follower_headroom (project row): least VDS - Vdsat, fast / slow mode | at least 50 mV | 159.3 / 219.4 | 56.1 / 63.9 | 166.1 / 233.4 | transistors, extracted |
+| stage_spread (ring configuration) | at most 2.2 % | 1.70 | 1.77 | 1.75 | extracted ring |
 | follower_dc_gain (fvf configuration), both modes | 0.90 to 1.00 | 0.995 | 0.996 | 0.994 | extracted follower |
+| twotone_tt (project row): two tones near 5.5 MHz, -3 dBFS together, SNDR after correction | at least 46 dB | 52.9 | 47.1 (`make band-twotone`) | 51.4 (`make band-twotone`) | transistors, extracted |
+| model_twotone (project row): the same two tones in the model, worst of 3 samples | at least 46 dB | 49.9 | 48.0 | 50.4 | model |
 
-The stretch row for fast-mode SFDR misses at slow_cold in all three mismatch samples
-(58.7 to 59.5 dB), and the 9 model values spread from 58.7 to 65.7 dB.
+The stretch row for fast-mode SFDR misses at slow_cold in two of three mismatch samples
+(58.7 and 58.8 dB), and the 9 model values spread from 58.7 to 65.5 dB.
 
 Sources: "extracted" means the drawn follower and ring, extracted with capacitance, with
 the bias as a schematic. "Model" means the real-number model with its parameters from
 block runs on those netlists at the same corner and mismatch sample. Figures at tt with
-no sample number are without mismatch. Every figure in this table comes from the clean-clone CI check of commit 88cbbe2 (`.ci/run` with an empty HOME, SIGNOFF PASS on all three configurations),
+no sample number are without mismatch. Every figure in this table comes from the clean-clone CI check of commit a6e971c (`.ci/run` with an empty HOME, SIGNOFF PASS on all three configurations),
 unless the row names another run.
 
 ## Upper band
@@ -83,7 +85,7 @@ drawn follower and ring, schematic bias).
 
 | Corner | SNDR | SFDR | IM2 | IM3 | SNDR before correction | Source |
 |---|---|---|---|---|---|---|
-| tt | TT_SNDR dB | TT_SFDR dB | TT_IM2 dBc | TT_IM3 dBc | TT_RAW dB | CI check of commit CI_COMMIT (project row twotone_tt) |
+| tt | 52.9 dB | 54.5 dB | -56.7 dBc | -54.5 dBc | 35.5 dB | CI check of commit a6e971c (project row twotone_tt) |
 | slow_cold | 47.1 dB | 47.8 dB | -55.6 dBc | -47.8 dBc | 35.3 dB | `make band-twotone` at commit d16f69d |
 | fast_hot | 51.4 dB | 55.6 dB | -70.2 dBc | -57.8 dBc | 36.7 dB | `make band-twotone` at commit d16f69d |
 
@@ -134,7 +136,7 @@ correction takes it past 50 dB at every corner.
 
 | Figure | Value | Source |
 |---|---|---|
-| Analog core, fast mode, tt | 0.684 mW | power testbench, CI check of commit 88cbbe2 |
+| Analog core, fast mode, tt | 0.684 mW | power testbench, CI check of commit a6e971c |
 | Logic at 100 MS/s, tt | 41.1 mW | OpenSTA power report of the routed logic in that check: tap clocks at 368 MHz (the top of the range), Gray bit i toggling at f / 2^(i+1), other nets 0.2 times a clk period |
 | Ring with its level shifters | 34.90 x 12.14 um (424 um2) | layout/ring.tcl |
 | Follower | 232.9 x 67.3 um (15676 um2) | layout/fvf.tcl |

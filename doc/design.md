@@ -100,10 +100,10 @@ A 5.4 pF Miller capacitor (three MIM units) from Z to vring, with a 1.2 kohm
 res_high_po_0p69 in series against the right-half-plane zero, compensates the loop, and
 4.2 pF of MIM decouples vring. Adding decoupling lowers the output pole and costs margin,
 so the margin came from the Miller capacitor. With the drawn follower and ring, the loop
-crosses over at 15.6 to 20.8 MHz in fast mode and 4.5 to 4.8 MHz in slow mode at the bottom
-input. The worst margins are 55.6 deg in fast mode (fast_hot) and 50.2 deg in slow mode
-(slow_cold), against the row's 45 deg (loop, CI check). Slow mode at slow_cold stays
-under the 52 deg that we aim at (doc/design_review.rst, V1).
+crosses over at 16.4 to 22.3 MHz in fast mode and 4.8 to 5.1 MHz in slow mode at the bottom
+input. The worst margins are 50.6 deg in fast mode (slow_cold, top input) and 53.7 deg in
+slow mode (slow_cold), against the row's 45 deg (loop, CI check of commit d16f69d, with the
+feedforward below). Fast mode at slow_cold is now under the 52 deg that we aim at.
 
 The follower rejects ripple on vdda by 27.7 dB at 1 MHz at tt and slow_cold and by
 27.8 dB at fast_hot, with the ring running at full scale + 5 % in fast mode (supply own
@@ -171,8 +171,8 @@ capacitor adds no noise source. CF's size was swept (2.7, 3.6 and 4.5 pF gave -5
 | fast_hot | 3.5 uA | -60.0 dBc |
 
 These come from follower_im2 on the drawn follower with CF (own runs, tones at 5.08 and
-5.86 MHz). The runs before the change were made at tt only. On the whole converter the two tones now read TT_SNDR dB after
-correction at tt, 47.1 dB at slow_cold and 51.4 dB at fast_hot (doc/datasheet.md). At
+5.86 MHz). The runs before the change were made at tt only. On the whole converter the two tones now read 52.9 dB after
+correction at tt (CI), 47.1 dB at slow_cold and 51.4 dB at fast_hot (doc/datasheet.md). At
 slow_cold what is left is IM3 at -47.8 dBc after correction, which vring does not carry
 (-66.8 dBc), so the 1.1 dB of margin there is set elsewhere in the converter. One tone at
 2.73 MHz and -1 dBFS leaves its second harmonic at -48.0 dBc after correction with either
@@ -185,8 +185,14 @@ times the capacitance or its own switched mirror, and this stays open in signoff
 
 vring reaches vin through M1's gate capacitance and the 1 kohm source, so the
 feedforward closes a second path around the loop. It costs margin in fast mode at
-slow_cold, where the loop now reads 50.4 deg at the top input against 58.7 deg before
-(loop, CI figures in doc/datasheet.md).
+slow_cold, where the loop now reads 50.6 deg at the top input against 58.7 deg before
+(loop, CI check of commit d16f69d).
+
+The feedforward also costs the typical tone. At 1.17 MHz and -6 dBFS the third harmonic
+after correction rose from -59.9 to -53.6 dBc and the fifth from -75.0 to -55.9 dBc, and
+tone_tt fell from 52.8 to 48.7 dB, against the specification's 38 dB. The odd harmonics
+are already in the raw code, so they come from the core. How the feedforward makes them
+is not found yet, and it is listed in signoff/pending.
 
 ### Ring
 

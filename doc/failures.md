@@ -37,6 +37,7 @@ netlists. Before any change vring carried the difference product at -36.8 dBc, M
 | Upper band, attempt 2: the shunt capacitor with M1 and its current doubled (160 uA, eight segments' width) and M2 widened by half, so that gm1 I1 rises four times. The product reached -54.1 dBc with six units and -53.8 dBc with nine, but the margin fell to 12.8 and 31.5 deg in fast mode. | The larger M1 loads the fold node Y, and the larger gm2 raises the crossover, so the loop needed still more capacitance. With M1 near constant current the residue was no longer M1's curvature. | Attempt 3: keep the Miller compensation and cancel its current in M1 instead. |
 | Upper band, attempt 3: Ib1's sink moved into the follower as an NMOS mirror (1:4, fed with 30 uA from the bias, 7.5 uA in slow mode) whose input took a MIM capacitor from vin. The product fell to -53.7 dBc in fast mode and to -50.5 dBc at the top of the slow band (-35.0 dBc before), with 56.4 deg of margin, but the noise row read 48.4, 39.9 and 54.1 uVrms at tt, slow_cold and fast_hot (noise, schematic mirror), against 50. | The mirror's feed passed through three more devices (MN2, MP0 and the PMOS feed), each of whose noise reached Ib1 with a gain of 4 to 6, where the old Ib1 came from the reference with a gain of 3. | Attempt 4: the same capacitor into the bias reference node, which adds no device. |
 | Upper band, attempt 4, capacitor size: 2.7 pF from vin to ibias gave -57.0 dBc, 3.6 pF -60.4 dBc and 4.5 pF -58.1 dBc, the last with 0.6 dB of peaking at 5.5 MHz. | Past the best size the feedforward overshoots the Miller current, and its phase, set by the reference node and the Ib2 mirror, no longer matches. | Two MIM units (3.6 pF), the design as built. |
+| The typical tone (tone_tt, 1.171875 MHz at -6 dBFS) fell from 52.8 dB to 48.7 dB of SNDR after correction with the feedforward (CI check of commit d16f69d), still above the specification's 38 dB. The same testbench read 52.8 dB on the old follower netlist and 50.2 dB on the explored netlist with CF (runs by hand at tt). | After correction the third harmonic rose from -59.9 to -53.6 dBc and the fifth (bin 15) from -75.0 to -55.9 dBc, while the second fell from -63.7 to -68.1 dBc. The odd harmonics are in the raw code as well, so they come from the core, not the fit. Their path through the feedforward is not found yet. | Not fixed. Listed in signoff/pending (typical_tone_odd_harmonics). |
 
 ## Ring and level shifters
 
