@@ -61,7 +61,7 @@ correction adds 27 periods.
 | flow_hold: worst hold slack (the same and ff_n40C_1v95) | at least 0 ns | 0.163 (ss), 0.144 (tt), 0.129 (ff), 0.122 (ff, -40 C) | | | routed logic, OpenSTA, 5 % derate |
 | phase_spacing (project row): closest pair of the 22 tap-clock edges | at least 0.5 of period/22 | 0.87 | 0.71 | 0.87 | transistors, extracted |
 | follower_headroom (project row): least VDS - Vdsat, fast / slow mode | at least 50 mV | 159.3 / 219.4 | 56.1 / 63.9 | 166.1 / 233.4 | transistors, extracted |
-| stage_spread (ring configuration) | at most 2.2 % | 1.70 | 1.77 | 1.75 | extracted ring |
+| stage_spread (ring configuration) | at most 2.2 % | 1.75 | 1.77 | 1.70 | extracted ring |
 | follower_dc_gain (fvf configuration), both modes | 0.90 to 1.00 | 0.995 | 0.996 | 0.994 | extracted follower |
 | twotone_tt (project row): two tones near 5.5 MHz, -3 dBFS together, SNDR after correction | at least 46 dB | 52.9 | 47.1 (`make band-twotone`) | 51.4 (`make band-twotone`) | transistors, extracted |
 | model_twotone (project row): the same two tones in the model, worst of 3 samples | at least 46 dB | 49.9 | 48.0 | 50.4 | model |

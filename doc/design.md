@@ -129,7 +129,7 @@ en low is not a low-power state. At run, vring rises by up to 14 mV and is back 
 A wideband input exposed a product that the static correction cannot remove. Two tones
 of equal amplitude near 5.5 MHz, -3 dBFS together, came out of the converter at 38.1 dB
 of SNDR after correction at tt, with the difference product IM2 at -35.3 dBc, worse than
-before correction (twotone, CI build of commit 7b2c19e).
+before correction (twotone, run by hand on the tree of commit 7b2c19e).
 
 The cause is the Miller capacitor. Its current, 5.4 pF times the slope of vring, enters Z,
 so M3 carries Ib2 plus that current and M1 carries Ib1 - Ib2 less it. M1's VSG bends with
@@ -162,7 +162,7 @@ three times over and, through MN2 and the PMOS diode, to the Ib2 units once, so 
 moves by twice CF's current. Because vring follows vin, that matches the Miller current,
 and M1's current stays flat. Everything on the loop's path is unchanged, and the
 capacitor adds no noise source. CF's size was swept (2.7, 3.6 and 4.5 pF gave -57.0,
--60.4 and -58.1 dBc at tt), and beyond 3.6 pF the follower peaks at 5.5 MHz.
+-60.4 and -58.1 dBc at tt, on the extracted follower netlist with CF added by hand), and beyond 3.6 pF the follower peaks at 5.5 MHz.
 
 | Corner | M1 current per tone | vring at f2 - f1 |
 |---|---|---|
@@ -408,8 +408,9 @@ interpolated inside its step.
 Before the feedforward, kappa read -2.44e-16 s^2/V at tt and the model's two-tone record
 gave IM2 at -36.7 dBc after correction, against -35.3 dBc on transistors. With the
 feedforward, the block run's product at f2 - f1 lies almost wholly in quadrature with the
-slope-squared form (imaginary share 0.99), kappa falls to -3.8e-18 s^2/V, and the model
-reads IM2 at -82.5 dBc against -57.1 dBc on transistors (model, tt, no mismatch). What is
+slope-squared form (imaginary share 0.99), kappa falls to about -5e-18 s^2/V at tt, and the model
+reads IM2 at -71.7 to -89.9 dBc over its three mismatch samples against -56.7 dBc on
+transistors (model and twotone, CI check of commit a6e971c). What is
 left on the transistors is therefore not this term, and that disagreement is listed in
 signoff/pending. Slow mode carries no term. Its block run would need 1.3 us of settling and
 a 2.56 us record, three times the CPU time of the fast run, and one such run at tt read
