@@ -104,33 +104,45 @@ reltol: build
 	signoff sim $(CONFIG) startup --corner tt --at slow=0 --out build/reltol/startup_loose
 	signoff sim build/reltol/nave_tally.toml startup --corner tt --at slow=0 --out build/reltol/startup_tight
 
-# SNDR and SFDR across the band at -1 dBFS, tt, fast mode, and the two-tone record at
-# the extreme corners (own runs on transistors, outside CI)
-# The points are bins of 256 samples at 100 MS/s. A run that misses a row is still
-# tabled, while a run that printed no figures fails the target.
+# SNDR and SFDR across the band and the two-tone record at tt, slow_cold and fast_hot,
+# then the two tones in slow mode at tt (own runs on transistors, outside CI)
+# The single tones are bins of 256 samples at 100 MS/s, and the two tones run at both
+# levels of their rows. A run that misses a row is still tabled, while a run that
+# printed no figures fails the target. -k lets the two-tone runs go ahead when a tone
+# run fails, and the plot is drawn only from complete tables.
 BAND_CYCLES := 3,7,11,15
 BAND_LEVEL := -1
-TWOTONE_CORNERS := slow_cold,fast_hot
+BAND_CORNERS := tt,slow_cold,fast_hot
+TWOTONE_LEVELS := -3,-1
+TWOTONE_SLOW_LEVEL := -1
 BAND_CORES := 3
 comma := ,
 
-band: band-tone band-twotone
+band: build
+	$(MAKE) --no-print-directory -k band-tone band-twotone
+	gnuplot -c scripts/band.gp build/band/tone.txt build/band/twotone.txt doc/band.png $(BAND_LEVEL) \
+	  "make band at $$(git describe --always --dirty)"
 
 band-tone: build
 	@mkdir -p build/band
-	signoff sim $(CONFIG) tone --corner tt --at cycles=$(BAND_CYCLES) --at dbfs=$(BAND_LEVEL) -j $(BAND_CORES) \
+	signoff sim $(CONFIG) tone --corner $(BAND_CORNERS) --at cycles=$(BAND_CYCLES) --at dbfs=$(BAND_LEVEL) -j $(BAND_CORES) \
 	  --out build/band/tone > build/band/tone.log 2>&1; echo "signoff sim ended with status $$?" >> build/band/tone.log
 	@tail -n 8 build/band/tone.log
-	tclsh scripts/band.tcl tone build/band/tone build/band/band.txt tt
-	gnuplot -c scripts/band.gp build/band/band.txt doc/band.png $(BAND_LEVEL)
+	tclsh scripts/band.tcl tone build/band/tone build/band/tone.txt $(subst $(comma), ,$(BAND_CORNERS))
 
 # two-tone alone, to rerun after a change to the follower
 band-twotone: build
 	@mkdir -p build/band
-	signoff sim $(CONFIG) twotone --corner $(TWOTONE_CORNERS) -j $(BAND_CORES) \
+	signoff sim $(CONFIG) twotone --corner $(BAND_CORNERS) --at dbfs=$(TWOTONE_LEVELS) -j $(BAND_CORES) \
 	  --out build/band/twotone > build/band/twotone.log 2>&1; echo "signoff sim ended with status $$?" >> build/band/twotone.log
 	@tail -n 8 build/band/twotone.log
-	tclsh scripts/band.tcl twotone build/band/twotone build/band/twotone.txt $(subst $(comma), ,$(TWOTONE_CORNERS))
+	signoff sim $(CONFIG) twotone --corner tt --at slow=1 --at dbfs=$(TWOTONE_SLOW_LEVEL) \
+	  --out build/band/twotone_slow > build/band/twotone_slow.log 2>&1; echo "signoff sim ended with status $$?" >> build/band/twotone_slow.log
+	@tail -n 4 build/band/twotone_slow.log
+	@status=0; \
+	tclsh scripts/band.tcl twotone build/band/twotone build/band/twotone.txt $(subst $(comma), ,$(BAND_CORNERS)) || status=1; \
+	tclsh scripts/band.tcl twotone build/band/twotone_slow build/band/twotone_slow.txt tt || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 ib vdda ibias dc 40u
 rib vdda ibias 10meg
+cib ibias 0 2p
 
 * sample clock from 50 ohm with 100 ps edges, rising at period/2
 vclk clk_src 0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100p} {period})

@@ -1,18 +1,22 @@
 NAVE-TALLY follower two-tone products, loaded by the running ring
 
-.param slow=0
+.param slow=0 dbfs=-3 cbias=2p
 .include inputs.spice
 
-* tones on bins of a 2.56 us record
-* Bins 13 and 15 put f2 - f1 at bin 2 and 2 f1 - f2 at bin 11, all inside 6.25 MHz.
-.param bin1=13 bin2=15 record=2.56u tsettle=1.6u trun=20n
+* tones on bins of a 2.56 us record near the top of each mode's band
+* Fast mode: bins 13 and 15 (5.08 and 5.86 MHz) put f2 - f1 at bin 2 and 2 f1 - f2 at
+* bin 11. Slow mode: bins 3 and 4 (1.17 and 1.56 MHz) put them at bins 1 and 2.
+.param bin1={slow > 0.5 ? 3 : 13} bin2={slow > 0.5 ? 4 : 15}
+.param record=2.56u tsettle=1.6u trun=20n
 .param fbin={1 / record} f1={bin1 * fbin} f2={bin2 * fbin}
-.param atone={(vin_high - vin_low) / 2 * 0.7071 / 2}
+.param level={dbfs / 20}
+.param atone={(vin_high - vin_low) / 2 * pwr(10, level) / 2}
 
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 iref vssa ibias 40u
 rref ibias vssa 10meg
+cref ibias vssa {cbias}
 vmid mid vssa {vin_mid}
 vtone1 tone1 mid sin(0 {atone} {f1} 0)
 vtone2 sig tone1 sin(0 {atone} {f2} 0)
@@ -23,8 +27,8 @@ vrun start vssa pwl(0 0 {trun} 0 {trun + 100p} {vdd})
 rrun start run 50
 
 * force and sense meet at vring through meters
-xbias vdda vssa ibias slow ib1 ib2 vb on bias
-xfvf vdda vssa vin on slow ib1 ib2 vb force sense ibias fvf
+xbias vdda vssa ibias vin slow ib1 ib2 vb on vring bias
+xfvf vdda vssa vin on slow ib1 ib2 vb force sense fvf
 vforce vring force 0
 vsense vring sense 0
 xring vdda vssa vring run ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ring
@@ -60,9 +64,9 @@ c10 t10 vssa 27f
 
 .control
 set num_threads=1
-save v(vin) v(vring) v(ib1) v(ib2) i(vsense) i(vforce)
+save v(vin) v(vring) v(ib1) v(ib2) v(ibias) i(vsense) i(vforce)
 tran 100p $&tend $&tsettle
-linearize v(vin) v(vring) v(ib1) v(ib2) i(vsense) i(vforce)
+linearize v(vin) v(vring) v(ib1) v(ib2) v(ibias) i(vsense) i(vforce)
 let vsg = v(vring) - v(vin)
 let im1 = i(vsense)
 
@@ -106,12 +110,17 @@ let y_tone_mv = 1e3*mag(y1)
 let y_im2_mv = 1e3*mag(yd)
 let ring_im2_phase = 180/pi*ph(ringd)
 let vsg_im2_phase = 180/pi*ph(vsgd)
+let m1_tone_phase = 180/pi*ph(m11/ring1)
 meas tran vring_mean avg v(vring) from=$&tsettle to=$&tend
 meas tran m1_mean avg i(vsense) from=$&tsettle to=$&tend
+meas tran ibias_max max v(ibias) from=$&tsettle to=$&tend
+meas tran ibias_min min v(ibias) from=$&tsettle to=$&tend
+let ibias_peak_mv = 1e3*(ibias_max - ibias_min)/2
 let m1_mean_ua = -1e6*m1_mean
 echo "vring_mean = $&vring_mean"
 echo "m1_mean_ua = $&m1_mean_ua"
 echo "tone_mv = $&tone_mv"
+echo "ibias_peak_mv = $&ibias_peak_mv"
 echo "gain = $&gain"
 echo "vin_im2_dbc = $&vin_im2_dbc"
 echo "vsg_tone_mv = $&vsg_tone_mv"
@@ -119,6 +128,7 @@ echo "vsg_im2_dbc = $&vsg_im2_dbc"
 echo "vsg_im2_phase = $&vsg_im2_phase"
 echo "m1_tone_ua = $&m1_tone_ua"
 echo "m1_im2_ua = $&m1_im2_ua"
+echo "m1_tone_phase = $&m1_tone_phase"
 echo "z_tone_mv = $&z_tone_mv"
 echo "z_im2_mv = $&z_im2_mv"
 echo "y_tone_mv = $&y_tone_mv"

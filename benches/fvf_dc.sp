@@ -6,14 +6,10 @@ NAVE-TALLY follower alone, DC gain from vin to vring under a resistor load
 * bias as the bias cell gives it, a quarter of it in slow mode
 .param scale={1 - 0.75*slow}
 vdda vdda 0 {vdd}
-iib1 ib1 0 {120u*scale}
-iib2 vdda ib2 {40u*scale}
+iib1 ib1 0 {200u*scale}
+iib2 vdda ib2 {125u*scale}
 ivb vdda vb 10u
 xmnb vb vb 0 0 sky130_fd_pr__nfet_01v8 L=3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* reference diode as in the bias cell, the far end of the feedforward capacitors
-iref vdda ibias 40u
-xmref ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * inputs through real source impedances
 vsig sig 0 dc {vin_low}
@@ -24,7 +20,7 @@ vslow mode 0 {slow*vdd}
 rslow mode slow 50
 
 * force and sense joined, the ring replaced by about 36 uA of poly load at mid-scale
-xfvf vdda 0 vin on slow ib1 ib2 vb vring vring ibias fvf
+xfvf vdda 0 vin on slow ib1 ib2 vb vring vring fvf
 vload vring load 0
 xload load 0 0 sky130_fd_pr__res_high_po_0p69 L=68
 

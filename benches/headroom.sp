@@ -17,6 +17,7 @@ vdda vdda 0 {vdd}
 vssa vssa 0 0
 iref vssa ibias 40u
 rref ibias vssa 10meg
+cref ibias vssa 2p
 vsig sig vssa pwl(0 {vin_low} {2*tlevel} {vin_low} {2*tlevel + 1n} {vin_low + vin_step}
 + {3*tlevel} {vin_low + vin_step} {3*tlevel + 1n} {vin_low + 2*vin_step} {4*tlevel} {vin_low + 2*vin_step}
 + {4*tlevel + 1n} {vin_low + 3*vin_step} {5*tlevel} {vin_low + 3*vin_step} {5*tlevel + 1n} {vin_over} {6*tlevel} {vin_over})
@@ -27,8 +28,8 @@ vrun start vssa pwl(0 0 {trun} 0 {trun + 100p} {vdd})
 rrun start run 50
 
 * design
-xbias vdda vssa ibias slow ib1 ib2 vb on bias
-xfvf vdda vssa vin on slow ib1 ib2 vb vring vring ibias fvf
+xbias vdda vssa ibias vin slow ib1 ib2 vb on vring bias
+xfvf vdda vssa vin on slow ib1 ib2 vb vring vring fvf
 xring vdda vssa vring run ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ring
 
 * tap clock loads as in the converter

@@ -13,14 +13,15 @@ vscale scale 0 {4 - 3*slow}
 .subckt follower_loop vdda vssa force vring level=0
 iref vssa ibias 40u
 rref ibias vssa 10meg
+cref ibias vssa 2p
 vsig sig vssa {level}
 rsig sig vin 1k
 vslow mode vssa {slow*vdd}
 rslow mode slow 50
 vrun start vssa pwl(0 0 {trun} 0 {trun + 100p} {vdd})
 rrun start run 50
-xbias vdda vssa ibias slow ib1 ib2 vb on bias
-xfvf vdda vssa vin on slow ib1 ib2 vb force vring ibias fvf
+xbias vdda vssa ibias vin slow ib1 ib2 vb on vring bias
+xfvf vdda vssa vin on slow ib1 ib2 vb force vring fvf
 xring vdda vssa vring run ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ring
 xload vdda vssa ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 tap_loads
 .ends

@@ -12,8 +12,9 @@ vslow_slow slow_slow vssa {vdd}
 .subckt model_follower vdda vssa vin vring slow
 iref vssa ibias 40u
 rref ibias vssa 10meg
-xbias vdda vssa ibias slow ib1 ib2 vb on bias
-xfvf vdda vssa vin on slow ib1 ib2 vb force vring ibias fvf
+cref ibias vssa 2p
+xbias vdda vssa ibias vin slow ib1 ib2 vb on vring bias
+xfvf vdda vssa vin on slow ib1 ib2 vb force vring fvf
 vforce force vring 0
 .ends
 

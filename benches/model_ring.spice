@@ -9,6 +9,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 ib vdda ibias dc 40u
 rib vdda ibias 10meg
+cib ibias 0 2p
 
 * run, as the logic gives it after en
 vrun run_src 0 pwl(0 0 30n 0 30.1n {vdd})

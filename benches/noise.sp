@@ -11,9 +11,10 @@ vssa vssa 0 0
 .subckt bias_follower vdda vssa vin vring
 iref vssa ibias 40u
 rref ibias vssa 10meg
+cref ibias vssa 2p
 vslow slow vssa 0
-xbias vdda vssa ibias slow ib1 ib2 vb on bias
-xfvf vdda vssa vin on slow ib1 ib2 vb force vring ibias fvf
+xbias vdda vssa ibias vin slow ib1 ib2 vb on vring bias
+xfvf vdda vssa vin on slow ib1 ib2 vb force vring fvf
 vforce force vring 0
 .ends
 

@@ -17,6 +17,7 @@ vdda vdda 0 {vdd}
 vmeter vdda supply 0
 ib vdda ibias pwl(0 0 {tbias} 0 {tbias + 1n} 40u {tdown} 40u {tdown + 1n} 0)
 rib vdda ibias 10meg
+cib ibias 0 2p
 vsig sig 0 {level}
 rsig sig vin 1k
 vslow mode 0 {slow*vdd}

@@ -4,12 +4,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach script {readback stats spectrum fit simulate converter} { source [file join $root scripts $script.tcl] }
 
 set folder [readback::folder]
+set slow [converter::slow]
 lassign [converter::tone_settings] cycles fraction
 
-set correction [converter::fitted_correction $folder]
+set correction [converter::fitted_correction $folder $slow]
 
 # tone
-set record [converter::record $folder tone_sine $correction ".param cycles=$cycles fraction=$fraction"]
+set record [converter::record $folder tone_sine $correction ".param slow=$slow cycles=$cycles fraction=$fraction"]
 set raw [dict get $record raw]
 set dout [dict get $record dout]
 set count [llength $raw]
@@ -21,6 +22,7 @@ set after [spectrum::analyse $dout $rate $tone $band]
 
 puts "tone_mhz = [format %.6f [expr {$tone / 1e6}]]"
 puts "level_dbfs = [format %.3f [expr {20.0 * log10([dict get $record fraction])}]]"
+puts "rate_msps = [format %.3f [expr {$rate / 1e6}]]"
 puts "gain_lsb_per_v = [format %.4f [dict get $correction gain]]"
 puts "offset_lsb = [format %.4f [dict get $correction offset]]"
 puts "amplitude_lsb = [format %.4f [dict get $before amplitude]]"

@@ -1,14 +1,13 @@
-* NAVE-TALLY tone, second part: one tone on a bin of 256 samples, fast mode
-.param slow=0
+* NAVE-TALLY tone, second part: one tone on a bin of 256 samples
 .include $ROOT/benches/inputs.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/adc.spice
 .include $ROOT/spice/logic.spice
 .include $ROOT/benches/fixture.spice
 
-* tone.tcl sets cycles and fraction (the amplitude over half the input range) ahead
-* of this body. Its defaults, 3 cycles and 0.5, give the tone_tt row's 1.171875 MHz at
-* -6 dBFS. A whole number of cycles in 256 samples keeps the tone on a bin.
+* tone.tcl sets slow, cycles and fraction (the amplitude over half the input range)
+* ahead of this body. Its defaults, fast mode, 3 cycles and 0.5, give the tone_tt row's
+* 1.171875 MHz at -6 dBFS. A whole number of cycles in 256 samples keeps the tone on a bin.
 .param samples=256 latency=27
 .param frequency={cycles / (samples * period)}
 .param amplitude={(vin_high - vin_low) / 2 * fraction}

@@ -1,5 +1,4 @@
-* NAVE-TALLY tone, first part: DC staircase for the fit, fast mode
-.param slow=0
+* NAVE-TALLY tone, first part: DC staircase for the fit, in the mode that the script sets
 .include $ROOT/benches/inputs.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/adc.spice

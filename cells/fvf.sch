@@ -14,7 +14,6 @@ C {iopin.sym} 0 -780 0 1 {name=p7 lab=ib2 sim_pinnumber=7}
 C {ipin.sym} 0 -260 0 0 {name=p8 lab=vb sim_pinnumber=8}
 C {iopin.sym} 2460 -620 0 0 {name=p9 lab=force sim_pinnumber=9}
 C {iopin.sym} 2460 -500 0 0 {name=p10 lab=sense sim_pinnumber=10}
-C {iopin.sym} 0 -500 0 1 {name=p11 lab=ibias sim_pinnumber=11}
 T {Folded PMOS flipped-voltage follower} 0 -1260 0 0 0.5 0.5 {}
 T {fold node Y is net ib1, node Z is net ib2} 0 -1190 0 0 0.3 0.3 {}
 T {force and sense meet at vring in the core} 2290 -475 0 0 0.2 0.2 {}
@@ -302,11 +301,6 @@ half of 4.2 pF} 1900 -675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 -590 0 0 {name=CO2 model=cap_mim_m3_1 W=30 L=35 MF=1 spiceprefix=X}
 T {vring decoupling,
 half of 4.2 pF} 2040 -675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -450 0 0 {name=CF1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {feedforward into the bias reference,
-Ib1 - Ib2 takes twice its current and
-cancels the Miller current in M1} 200 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -450 0 0 {name=CF2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -650 0 0 {name=CC3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 T {Miller capacitor, a
 third of 5.4 pF} 1170 -605 0 0 0.2 0.2 {}
@@ -373,15 +367,7 @@ N 1460 -500 1250 -500 {lab=sense}
 N 1250 -500 1140 -500 {lab=sense}
 N 1140 -500 930 -500 {lab=sense}
 N 930 -500 820 -500 {lab=sense}
-N 0 -380 360 -380 {lab=vin}
-N 360 -380 480 -380 {lab=vin}
-N 480 -380 760 -380 {lab=vin}
-N 0 -500 360 -500 {lab=ibias}
-N 360 -500 360 -480 {lab=ibias}
-N 360 -500 480 -500 {lab=ibias}
-N 480 -500 480 -480 {lab=ibias}
-N 360 -420 360 -380 {lab=vin}
-N 480 -420 480 -380 {lab=vin}
+N 0 -380 760 -380 {lab=vin}
 N 760 -380 1080 -380 {lab=vin}
 N 1080 -380 1400 -380 {lab=vin}
 N 1400 -380 1720 -380 {lab=vin}

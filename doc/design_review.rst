@@ -368,3 +368,58 @@ equal amplitude near the top of the band, and single tones above 2 MHz, on trans
      - ``twotone`` testbench (project row twotone_tt, CI), ``make band`` (SNDR against
        frequency at tt, two tones at slow_cold and fast_hot), ``follower_im2`` own run,
        ``model`` testbench (project row model_twotone at every corner).
+
+Full scale across the band
+--------------------------
+
+A later review drove the follower as a receiver does: two tones near the top of each band
+up to -1 dBFS together, full-range steps, and a bias source with a capacitance of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G9
+     - Two tones near 5.5 MHz at -1 dBFS together read 41.0 dB after correction at tt and
+       31.3 dB at slow_cold. The Miller current (31 uA at a full-scale 6.25 MHz tone)
+       rivalled Ib2 (40 uA), while the feedforward into the reference pulled Ib2 down at
+       the same moments, so M3 nearly cut off and the fold node swung 64.6 mV.
+     - serious
+     - The feedforward drives a mirror of its own that sets Ib2 alone, so Ib2 falls by
+       the Miller current and M1 and M3 both keep a steady current. Ib2 is raised to
+       125 uA and Ib1 to 200 uA (M1 stays near 75 uA).
+     - Project rows follower_im2_full and follower_im3_full (follower_im2 at -1 dBFS,
+       every corner, both modes, CI) and twotone_full_tt (whole converter at -1 dBFS,
+       tt, CI); ``make band`` (both levels at the three corners).
+   * - G10
+     - A full-range falling step collapsed the bias through CF, so raw took 11 periods
+       to settle, and the rising step overshot vring by 87 mV.
+     - moderate
+     - The reference no longer sees the input, so the bias holds. A clamp keeps Z from
+       running far above its operating point while vring slews down. raw now settles
+       within the row's 6 periods, but vring still undershoots by about 70 mV on the
+       falling step, against the row's 30 mV.
+     - Project rows step_periods, step_overshoot and step_on (step testbench, every
+       corner, both modes, CI). step_overshoot stays in signoff/pending.
+   * - G11
+     - The cancellation depended on the source at the ibias pin (2 pF there cost 2.4 dB
+       at tt), and the pin carried the input signal to everything else on the bias line.
+     - moderate
+     - CF no longer touches the reference node. Every testbench feeds ibias from 40 uA
+       with 10 Mohm and 2 pF to vssa.
+     - Project row ibias_pin_swing (at most 5 mV with the -1 dBFS tones, CI) and the
+       0 and 5 pF comparison of follower_im2 at tt (own runs, doc/design.md).
+   * - G12
+     - Slow mode kept vring's IM2 at -39.8 dBc at the top of its band, because its
+       single mirror unit gave a quarter of the cancellation.
+     - serious
+     - The ff feed and diode switch with the mode like the Ib2 units, so the mirror
+       ratio and the cancellation hold in slow mode. A 60 uA bleeder from vring, on in
+       slow mode only, raises M2's transconductance there.
+     - follower_im2_full and follower_im3_full in slow mode at every corner (CI) and the
+       slow-mode two-tone on the whole converter in ``make band``.

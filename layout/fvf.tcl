@@ -111,11 +111,9 @@ proc strap {x y1 y2 heights} {
     }
 }
 
-# MIM array: decoupling CO1 CO2, Miller units CC1 to CC3, feedforward CF1 CF2
-# CF1 stands 3 um clear of CC3, so that the ibias plate is not beside force's contact strip.
+# MIM array: decoupling CO1 CO2, Miller units CC1 to CC3
 set mim_top 35.7
-foreach {name x w l} {co1 18 30 35 co2 51 30 35 cc1 84 30 30 cc2 117 30 30 cc3 150 30 30 \
-                      cf1 186 30 30 cf2 219 30 30} {
+foreach {name x w l} {co1 18 30 35 co2 51 30 35 cc1 84 30 30 cc2 117 30 30 cc3 150 30 30} {
     device $name cap_mim_m3_1 $x [expr {$mim_top - $l / 2.0 - 0.2}] w $w l $l lmax 35
 }
 
@@ -135,20 +133,6 @@ foreach x {84 117 150} {
     rect metal4 [expr {$x - 12}] 2.9 [expr {$x + 10}] 5.9
     via 4 [expr {$x - 1}] 3.6 22.0
 }
-
-# vin down to the feedforward bottom plates
-# The two plates are joined by filling the gap between them, because a metal3 bridge
-# over their tops leaves a notch that Magic flags under met3.3c.
-horizontal metal3 51.3 162.6 171.4 0.8
-vertical metal3 171.0 35.0 51.7 0.8
-rect metal3 201.93 5.3 203.07 35.7
-
-# ibias from the feedforward top plates to the top edge
-foreach x {186 219} {
-    rect metal4 [expr {$x - 12}] 35.0 [expr {$x + 12}] 38.6
-}
-horizontal metal4 37.6 174.0 231.0 2.0
-vertical metal4 176.0 37.6 67.6 1.0
 
 # vssa rail and the decoupling bottom plates
 tap p 2.5 165.5 39.25
@@ -411,7 +395,6 @@ pin ib2 7 metal3 82.8 66.8 83.2 67.6
 pin vb 8 metal3 80.45 66.8 80.85 67.6
 pin force 9 metal4 52.3 66.6 53.3 67.6
 pin sense 10 metal4 53.9 66.6 54.9 67.6
-pin ibias 11 metal4 175.5 66.6 176.5 67.6
 
 select top cell
 gds write fvf.gds

@@ -5,8 +5,8 @@
 # BENCH is tone or twotone and OUT the --out folder of its signoff sim.
 
 set columns {
-    tone {tone_mhz level_dbfs sndr_db sfdr_db sndr_raw_db sfdr_raw_db}
-    twotone {first_mhz second_mhz sndr_db sfdr_db im2_dbc im3_dbc sndr_raw_db sfdr_raw_db im2_raw_dbc im3_raw_dbc}
+    tone {tone_mhz level_dbfs rate_msps sndr_db sfdr_db sndr_raw_db sfdr_raw_db}
+    twotone {first_mhz second_mhz level_dbfs rate_msps sndr_db sfdr_db im2_dbc im3_dbc sndr_raw_db sfdr_raw_db im2_raw_dbc im3_raw_dbc}
 }
 if {[llength $argv] < 4 || ![dict exists $columns [lindex $argv 0]]} {
     puts stderr "usage: tclsh scripts/band.tcl tone|twotone OUT TABLE CORNER..."
@@ -74,18 +74,47 @@ foreach corner $corners {
     if {![dict exists $seen $corner]} { lappend failures "no run of $bench at $corner" }
 }
 
+# order
+# Corners keep the order of the command line, then level, rate and frequency.
+# lsort is a merge sort, so each pass keeps the order of the one before.
+set level [lsearch -exact $names level_dbfs]
+set rate [lsearch -exact $names rate_msps]
+set sndr [lsearch -exact $names sndr_db]
+set ordered {}
+foreach row $rows { lappend ordered [list [lsearch -exact $corners [lindex $row end-1]] {*}$row] }
+set ordered [lsort -real -index 1 $ordered]
+set ordered [lsort -real -index [expr {$rate + 1}] $ordered]
+set ordered [lsort -real -index [expr {$level + 1}] $ordered]
+set ordered [lsort -integer -index 0 $ordered]
+set rows {}
+foreach row $ordered { lappend rows [lrange $row 1 end] }
+
+# worst SNDR of each level and rate
+# A tie keeps the row that comes first in the table.
+set worst {}
+foreach row $rows {
+    set key [list [lindex $row $level] [lindex $row $rate]]
+    if {![dict exists $worst $key] || [lindex $row $sndr] < [lindex [dict get $worst $key] $sndr]} {
+        dict set worst $key $row
+    }
+}
+set summary {}
+dict for {key row} $worst {
+    lassign $key at speed
+    lappend summary "worst sndr_db at $at dBFS and $speed MS/s: [lindex $row $sndr] ([lindex $row end-1], [file tail [lindex $row end]])"
+}
+
 # table
-# lsort is a merge sort, so rows keep their frequency order within a corner.
-set rows [lsort -real -index 0 $rows]
-set rows [lsort -index end-1 $rows]
 set stream [open $table w]
 puts $stream "# $bench runs in $out"
 puts $stream "# [join [list {*}$names corner run] { }]"
 foreach row $rows { puts $stream [join $row { }] }
+foreach line $summary { puts $stream "# $line" }
 foreach failure $failures { puts $stream "# failed: $failure" }
 close $stream
 
 puts "band: [llength $rows] $bench runs in $table"
+foreach line $summary { puts "band: $line" }
 if {$failures ne {}} {
     foreach failure $failures { puts stderr "band: $failure" }
     exit 1

@@ -3,16 +3,17 @@
 
 namespace eval converter {}
 
-# The tone_sweep staircase, read back into sweep.txt, and the correction fitted from it
-proc converter::fitted_correction {folder} {
-    set place [simulate::run $folder tone_sweep]
+# The tone_sweep staircase in either mode, read back into sweep.txt, and the correction
+# fitted from it
+proc converter::fitted_correction {folder {slow 0}} {
+    set place [simulate::run $folder tone_sweep plan.txt ".param slow=$slow"]
     set plan [readback::plan [file join $place plan.txt]]
     set changes [vcd::read [file join $place codes.vcd]]
     set period [dict get $plan period]
     set levels [expr {int([dict get $plan levels])}]
     set sweep [file join $folder sweep.txt]
     set stream [open $sweep w]
-    puts $stream "# DC staircase of the tone bench\nmode fast\npoints $levels"
+    puts $stream "# DC staircase of the tone bench\nmode [expr {$slow ? "slow" : "fast"}]\npoints $levels"
     for {set level 0} {$level < $levels} {incr level} {
         set first [expr {[dict get $plan tfirst] + $level * [dict get $plan tlevel] + [dict get $plan settle] * $period}]
         set count [expr {int([dict get $plan average])}]
@@ -48,6 +49,31 @@ proc converter::record {folder name correction {prefix {}}} {
     return $plan
 }
 
+# Mode from signoff's --at slow=0|1, fast without it
+# signoff's header sets slow as well, and a later .param silently wins in ngspice, so
+# every deck of a run must be given this value.
+proc converter::slow {} {
+    global env
+    if {![info exists env(SIGNOFF_SLOW)]} { return 0 }
+    set value $env(SIGNOFF_SLOW)
+    if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
+        error "converter: slow '$value' is neither 0 nor 1"
+    }
+    return [expr {int($value)}]
+}
+
+# Level in dBFS from signoff's --at dbfs=L, or the default given
+# The lower bound only keeps out -Inf and NaN, which Tcl reads as doubles.
+proc converter::level {default} {
+    global env
+    if {![info exists env(SIGNOFF_DBFS)]} { return $default }
+    set value $env(SIGNOFF_DBFS)
+    if {![string is double -strict $value] || !($value <= 0 && $value > -200)} {
+        error "converter: dbfs '$value' is not a level at or below full scale"
+    }
+    return $value
+}
+
 # Bin and level of the single tone, from signoff's --at cycles=N and --at dbfs=L.
 # Without them the tone takes 3 cycles at half of full scale, which the tone_tt row
 # calls -6 dBFS. The default amplitude is kept at exactly 0.5 rather than
@@ -63,12 +89,7 @@ proc converter::tone_settings {} {
         }
         set cycles [expr {int(round($value))}]
     }
-    if {[info exists env(SIGNOFF_DBFS)]} {
-        set value $env(SIGNOFF_DBFS)
-        if {![string is double -strict $value] || $value > 0} {
-            error "tone: dbfs '$value' is not a level at or below full scale"
-        }
-        set fraction [expr {10.0 ** ($value / 20.0)}]
-    }
+    set dbfs [level {}]
+    if {$dbfs ne {}} { set fraction [expr {10.0 ** ($dbfs / 20.0)}] }
     return [list $cycles $fraction]
 }

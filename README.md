@@ -93,7 +93,7 @@ OPEN has failed only on rows listed in signoff/pending.
 | `make model` | builds the real-number model of the core around the logic in Verilator |
 | `make records` | the model testbench at each corner, then the fine-ramp INL, 8192-point spectra and SNDR against oversampling ratio (build/records) |
 | `make plots` | the datasheet's plots from build/records (needs gnuplot) |
-| `make band` | one tone at -1 dBFS on transistors at tt across the band (bins 3, 7, 11 and 15 of 256 samples), then `make band-twotone`, the two-tone testbench at slow_cold and fast_hot, which can also run alone. Tables go to build/band and the plot to doc/band.png (needs gnuplot) |
+| `make band` | one tone at -1 dBFS on transistors across the band (bins 3, 7, 11 and 15 of 256 samples) at tt, slow_cold and fast_hot, then `make band-twotone`, the two-tone testbench at -3 and -1 dBFS at the same corners and in slow mode at tt, which can also run alone. Tables go to build/band and the plot to doc/band.png (needs gnuplot) |
 | `make flow` | the logic through the stock OpenROAD flow and sign-off timing, and commits the tap-clock latencies to flow/tap_latency.txt |
 | `make flow-png` | doc/logic_layout.png from the routed logic |
 | `make logic-bench`, `make correction`, `make reset` | the logic testbenches outside signoff |

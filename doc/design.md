@@ -50,14 +50,26 @@ testbench can open the loop by instancing the blocks itself.
 ### Bias mirror
 
 A 40 uA reference from the bench flows into an NMOS diode (L = 2 um). Four NMOS units
-of 30 uA give Ib1 = 120 uA, which sinks at the fold node Y, and four PMOS units of 10 uA,
-mirrored through a 20 uA PMOS diode, give Ib2 = 40 uA into Z. A narrow NMOS diode fed
-with 10 uA makes the cascode gate bias Vb, so Y sits near 0.35 V. Slow mode opens three
-units of each with switches in their sources (the fourth has an identical switch that
-is always on). The mirror gain stays at 3 and every mirror device is 2 um long, because
-the reference's flicker noise reaches the input through M1. The reference node also
-carries the follower's feedforward capacitors from vin (see Two tones near the top of the
-band), so the core joins the follower's ibias pin to it.
+of 50 uA give Ib1 = 200 uA, which sinks at the fold node Y. Four NMOS feed units of
+15 uA from the same reference feed four PMOS diode units on node ff, and four PMOS units
+of about 31 uA mirror ff into Z, so Ib2 is about 125 uA and M1 carries Ib1 - Ib2, near
+75 uA. A 20 uA PMOS diode on pgate makes 10 uA for a narrow NMOS diode, whose gate is the
+cascode bias Vb, so Y sits near 0.35 V. The ff units are 0.5 um long, so ff's pole lies
+far above the band, and every NMOS mirror device is at least 2 um long, because the
+reference's flicker noise reaches the input through M1.
+
+Slow mode opens three units of Ib1, of the ff feed, of the ff diode and of Ib2 with
+switches in their sources (each fourth unit has an identical switch that is always on).
+The ff mirror therefore keeps its ratio of two in both modes, which the feedforward
+needs (see Full scale near the top of the band).
+
+The feedforward capacitor CF (3.6 pF of MIM) runs from vin into ff, a node that no pin
+sees. Two more parts of the bias act only at large signals or in slow mode:
+
+| Part | Devices | Function |
+|---|---|---|
+| Z clamp | MPR, MPC, MNC, MZC | MPR is a replica of M2 at a lower current density and sets zr 130 to 170 mV above Z's operating point. MPC and the clamp MZC are lvt devices, so MZC starts to sink current from Z when Z reaches zr. It is off in normal operation. |
+| Bleeder | MBL, MWB | 60 uA from vring to vssa in slow mode only, mirrored from Vb, which raises M2's current and transconductance where M1 runs at a quarter of its current. |
 
 The bias runs whenever ibias flows, and so does the follower. One finger of the
 reference drives a detector against a weak PMOS pull-up (about 1 uA), and an inverter

@@ -39,6 +39,26 @@ netlists. Before any change vring carried the difference product at -36.8 dBc, M
 | Upper band, attempt 4, capacitor size: 2.7 pF from vin to ibias gave -57.0 dBc, 3.6 pF -60.4 dBc and 4.5 pF -58.1 dBc, the last with 0.6 dB of peaking at 5.5 MHz. | Past the best size the feedforward overshoots the Miller current, and its phase, set by the reference node and the Ib2 mirror, no longer matches. | Two MIM units (3.6 pF), the design as built. |
 | The typical tone (tone_tt, 1.171875 MHz at -6 dBFS) fell from 52.8 dB to 48.7 dB of SNDR after correction with the feedforward (CI check of commit d16f69d), still above the specification's 38 dB. The same testbench read 52.8 dB on the old follower netlist and 50.2 dB on the explored netlist with CF (runs by hand at tt). | After correction the third harmonic rose from -59.9 to -53.6 dBc and the fifth (bin 15) from -75.0 to -55.9 dBc, while the second fell from -63.7 to -68.1 dBc. The odd harmonics are in the raw code as well, so they come from the core, not the fit. Their path through the feedforward is not found yet. | Not fixed. Listed in signoff/pending (typical_tone_odd_harmonics). |
 
+## Follower at full scale
+
+The block figures below come from follower_im2 at -1 dBFS together (5.08 and 5.86 MHz in
+fast mode, 1.17 and 1.56 MHz in slow mode) and the step testbench (fast mode, tt), both on
+explored netlists: the drawn follower with the two feedforward units taken out of its
+extraction by hand, and the bias as a hand-written netlist of each variant. Before any
+change, the follower of commit 25c792b left vring's IM3 at -41.0 dBc at tt and -31.9 dBc at
+slow_cold at -1 dBFS, and slow mode's IM2 at -38.3 dBc.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Full scale, attempt 1: the feedforward capacitor moved from the bias reference to a mirror of its own that sets Ib2 alone (node ff, Ib2 = 80 uA, L = 1 um units, Ib2 falls by twice CF's current). IM3 fell to -59.4 dBc and the fold node's swing from 64.6 to 4.0 mV, but IM2 read -50.8 dBc at tt. CF of 2.1, 2.7 and 3.3 pF gave -47.0, -50.8 and -53.1 dBc. | M1 still carried 5 to 7 uA of each tone. Each step of CF moved that current at about 50 deg to vring, so part of it (the current that charges Z's capacitance as Z follows the ring's load) is in phase with vring and no capacitor cancels it. M1's curvature squares it. | Attempt 2. |
+| Full scale, attempt 2: ff mirror units at L = 0.5 um, Ib2 = 120 uA and Ib1 = 200 uA, CF 3.3 pF. Fast mode read -56.2, -59.2 and -54.5 dBc of IM2 at tt, slow_cold and fast_hot, IM3 -60.9 dBc or better, but slow mode read -49.1, -49.3 and -50.6 dBc, and the noise row 49.5 uVrms at fast_hot. | In slow mode M1 runs at a quarter of its current while Z must still swing as far for the ring's load, and M2's transconductance is lower. The L = 0.5 um Ib2 units gave more current than their ratio, so M1 ran at 62 uA instead of 80 uA and its gm fell. | Attempt 3, and the Ib2 units narrowed to 13.5 um, which brings M1 back to 75 uA and the noise to 39.3 uVrms at fast_hot. |
+| Full scale, attempt 3: a bleeder from vring to vssa, which raises M2's current and transconductance. At 400 uA in both modes M1's tone current fell to 0.3 uA, but the fast-mode loop margin fell to 29.1 deg at tt and IM2 rose to -28.1 dBc at slow_cold. | In fast mode the larger gm2 pushes the crossover toward the loop's higher poles. | The bleeder runs in slow mode only, where the loop margin rose from 54 to 97 deg at tt and 87 deg at slow_cold (200 uA). At 100 uA the headroom row read 49.0 mV at slow_cold in slow mode, so it draws 60 uA. Slow mode then reads -55.8 to -57.6 dBc and fast mode -57.3 to -57.9 dBc at the three corners, with CF at 3.6 pF. |
+| Feed units at L = 4 um and CF at 3.9 pF: noise 55.2 uVrms at fast_hot and IM2 -45.0 dBc at tt, with 0.6 dB of peaking at 5.5 MHz. | The larger CF overshoots the Miller current. The longer feed units did not lower their own noise (13.8 against 14.0 uVrms each). | Not kept. |
+| M1 at 120 uA (Ib1 = 240 uA): IM2 -57.5 dBc, but IM3 rose to -57.2 dBc at tt and vring rose by about 14 mV, which the headroom row cannot spare at slow_cold. | VSG1 grows with M1's current at a fixed width, and widening M1 would mean redrawing it. | Not kept. |
+| Falling step, attempt 1 (the follower of attempt 2): vring undershot by 161 mV and raw had not settled 16 periods after it moved. | While vring slews down at the ring's current, M1 takes all of Ib1 and M3 turns off, so Ib2 (and CF's current) drives Z to vdda. Z must then come back down at Ib1 - Ib2 alone, about 50 ns, while vring keeps falling. | Attempt 2. |
+| Falling step, attempt 2: a clamp PMOS from Z to vssa, whose gate is two diodes below vdda (a replica of M2 at a thirtieth of its current density, then a diode matched to the clamp). 8 periods and 138 mV, then 7 periods and 114 mV with the follower of attempt 3. | The two standard-threshold diodes need more than 1.6 V, so the chain collapsed at tt and slow_cold (zg at 0.09 and 0.0003 V), and the clamp only caught Z about 300 mV above its operating point (step testbench with Z saved, tt). | Attempt 3. |
+| Falling step, attempt 3: the level-shift diode and the clamp as lvt devices and the replica at W = 100 um, so zr sits 140, 172 and 133 mV above Z at tt, slow_cold and fast_hot. raw settles in 6 periods at tt and slow_cold, but vring still undershoots by 70 mV (tt) and 89 mV (slow_cold), against the step row's 30 mV. | Z now starts 140 mV above its operating point, and it still comes back at Ib1 - Ib2, while vring falls at about 8 mV/ns. A clamp closer to Z's operating point would leak a current that moves with Z's swing, which M1 would carry. | Not fixed. The row stays in signoff/pending with its best figure. |
+
 ## Ring and level shifters
 
 | What failed | Cause | Fix |
