@@ -102,15 +102,17 @@ foreach mode {fast slow} slow {0 1} {
     set tone_hz($mode) $tone
 }
 
-# two tones at -3 dBFS together, fast mode
+# two tones at -3 and -1 dBFS together, fast mode
 # Bins 104 and 120 of 2048 samples are the converter's two-tone testbench tones.
 set first_hz [expr {104 * 100e6 / $samples}]
 set second_hz [expr {120 * 100e6 / $samples}]
-set stimulus [list "dc $vin_mid $lead" "twotone $vin_mid [expr {$amplitude / 2.0}] $first_hz $second_hz [expr {$samples + 64}]"]
-set records [run_model twotone_fast 0 $stimulus [file join $folder correction_fast.txt]]
-set first [expr {$lead + 32}]
-set dout [model::column $records [expr {$first + $latency}] $samples dout]
-set twotone [spectrum::twotone $dout 100e6 $first_hz $second_hz 6.25e6]
+foreach {name gain} {twotone 1.0 twotone_full 1.2589254} {
+    set stimulus [list "dc $vin_mid $lead" "twotone $vin_mid [expr {$gain * $amplitude / 2.0}] $first_hz $second_hz [expr {$samples + 64}]"]
+    set records [run_model ${name}_fast 0 $stimulus [file join $folder correction_fast.txt]]
+    set first [expr {$lead + 32}]
+    set dout [model::column $records [expr {$first + $latency}] $samples dout]
+    set result($name) [spectrum::twotone $dout 100e6 $first_hz $second_hz 6.25e6]
+}
 
 # transistors against the model at five DC inputs
 set place [simulate::run $folder model_dc]
@@ -154,10 +156,12 @@ foreach mode {fast slow} {
 puts "twotone_kappa_fast_s2_per_v = [format %.4e [dict get $kappa_fast kappa]]"
 puts "twotone_kappa_fast_imaginary_share = [format %.4f [dict get $kappa_fast imaginary_share]]"
 puts "twotone_block_im2_dbc = [format %.3f [dict get $kappa_fast im2_dbc]]"
-puts "sndr_twotone_db = [format %.3f [dict get $twotone sndr_db]]"
-puts "sfdr_twotone_db = [format %.3f [dict get $twotone sfdr_db]]"
-puts "im2_twotone_dbc = [format %.3f [dict get $twotone im2_dbc]]"
-puts "im3_twotone_dbc = [format %.3f [dict get $twotone im3_dbc]]"
+foreach name {twotone twotone_full} {
+    puts "sndr_${name}_db = [format %.3f [dict get $result($name) sndr_db]]"
+    puts "sfdr_${name}_db = [format %.3f [dict get $result($name) sfdr_db]]"
+    puts "im2_${name}_dbc = [format %.3f [dict get $result($name) im2_dbc]]"
+    puts "im3_${name}_dbc = [format %.3f [dict get $result($name) im3_dbc]]"
+}
 for {set level 0} {$level < 5} {incr level} {
     puts "transistor_mean$level = [format %.4f [lindex $transistor $level]]"
     puts "model_mean$level = [format %.4f [lindex $modelled $level]]"

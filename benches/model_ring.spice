@@ -44,7 +44,7 @@ xtb10 ck10 0 0 vddd vddd tck10 sky130_fd_sc_hd__clkbuf_2
 ctl10 tck10 0 27f
 
 * nine levels over full scale, the converter's five DC inputs among them
-.param tstart=100n tlevel=120n
+.param tstart=100n tlevel=130n
 .param vstep={(vin_high - vin_low) / 8}
 vin vin_src 0 pwl(0 {vin_low} {tstart + tlevel} {vin_low}
 + {tstart + 1 * tlevel + 1n} {vin_low + 1 * vstep} {tstart + 2 * tlevel} {vin_low + 1 * vstep}

@@ -81,7 +81,7 @@ only power-down.
 
 The follower is a PMOS flipped-voltage follower folded through an NMOS cascode. M1
 (pfet_01v8_hvt, four segments of 200/0.5 um, body at its source) senses vring at its
-source with vin at its gate, and its drain current (Ib1 - Ib2 = 80 uA) folds through M3
+source with vin at its gate, and its drain current (Ib1 - Ib2, about 75 uA) folds through M3
 (20/0.5 um, gate Vb) into Z, which drives the pass device M2 (pfet_01v8, four 300/0.5 um).
 So vring = vin + VSG1, with VSG1 near 1.0 V at tt, and the input range of 0.050 to
 0.340 V puts vring at 1.046 to 1.335 V at tt. M1's threshold flavour tracks the ring's
@@ -136,75 +136,82 @@ flowing and en low, the core draws 0.15 to 0.24 mA (startup_follower, every corn
 en low is not a low-power state. At run, vring rises by up to 14 mV and is back within
 3 mV after one period.
 
-### Two tones near the top of the band
+### Full scale near the top of the band
 
-A wideband input exposed a product that the static correction cannot remove. Two tones
-of equal amplitude near 5.5 MHz, -3 dBFS together, came out of the converter at 38.1 dB
-of SNDR after correction at tt, with the difference product IM2 at -35.3 dBc, worse than
-before correction (twotone, run by hand on the tree of commit 7b2c19e).
+A receiver's baseband runs close to full scale across the whole band, so the follower
+must stay linear with two tones near the top of each band at -1 dBFS together. The
+Miller capacitor is what makes this hard. Its current, 5.4 pF times the slope of vring,
+enters Z, so without help M3 carries Ib2 plus that current and M1 carries Ib1 - Ib2 less
+it. M1's VSG bends with its current (d^2 VSG1 / dI^2 = 1 / (gm1 I1) in weak inversion),
+so each tone's current squared leaves a product on vring that the loop cannot see. A
+full-scale tone at 6.25 MHz slews at 5.7 V/us and puts 31 uA through the Miller
+capacitor.
 
-The cause is the Miller capacitor. Its current, 5.4 pF times the slope of vring, enters Z,
-so M3 carries Ib2 plus that current and M1 carries Ib1 - Ib2 less it. M1's VSG bends with
-its current, so each tone's current squared leaves a term at f2 - f1 on vring, and the
-loop cannot see it because it is M1's own VSG. The term grows with the product of the
-tones' slopes. The block testbench benches/follower_im2.sp (bias, drawn follower and ring
-with its tap clock loads, two tones through 1 kohm, about 50 mV each on vring) takes the
-phasors of vring, of VSG1 = vring - vin and of M1's current (the sense pin):
+The first fix (commit d16f69d) fed a capacitor from vin into the bias reference, so that
+Ib1 - Ib2 carried twice its current. That cancelled the product at -3 dBFS, but it moved
+Ib2 the wrong way (up when the Miller current also raised M3's current), so M3 nearly
+cut off at -1 dBFS, the reference swung with the input, and slow mode, with one mirror
+unit, got a quarter of the cancellation. At -1 dBFS the converter read 41.0 dB after
+correction at tt and 31.3 dB at slow_cold.
 
-| Tones (MHz) | M1 current per tone | VSG1 at f2 - f1 | vring at f2 - f1 |
-|---|---|---|---|
-| 0.39 and 1.17 | 1.7 uA | -56.2 dBc | -55.2 dBc |
-| 2.34 and 3.13 | 6.0 uA | -48.4 dBc | -48.2 dBc |
-| 5.08 and 5.86 | 11.6 uA | -36.8 dBc | -36.8 dBc |
+The follower now takes the Miller current from Ib2 alone. CF (3.6 pF) runs from vin into
+ff, the gate node of the Ib2 mirror, whose diode units are fed from the reference. When
+vin rises, CF pushes current into ff and Ib2 falls by twice that current, which is the
+Miller current that vring's rise pushes into Z. M3's current and M1's current both stay
+flat, so the fold node no longer swings (2.1 mV per tone at tt, against 64.6 mV before).
+The feed, the diode and the Ib2 units switch together in slow mode, so the mirror ratio
+and the cancellation are the same in both modes. Because CF is driven from vin and not
+from vring, it lies outside the loop and leaves the loop gain as it was. Ib2 was raised
+from 40 to 125 uA so that it never runs out against the Miller current, and Ib1 from 120
+to 200 uA to keep M1 near its old 75 uA, which keeps vring's range and M2's headroom.
 
-The product sits in VSG1, while M1's current carries only 0.05 uA at f2 - f1, so it is
-M1's curvature and not a current that the loop lets through. 11.6 uA per tone and the
-measured 0.73 mV give d^2 VSG1 / dI^2 = 1.1e7 V/A^2, which is 1 / (gm1 I1) with
-gm1 = 1.34 mS and I1 = 75 uA, as weak inversion predicts. The lowest pair sits on a floor
-near -55 dBc whose phase stays near -90 deg, as a slow drift of vring across the record
-gives, and the floor is the same after the change below. Taking the current out of M1
-confirms the path. A shunt capacitor from Z to vdda in place of the Miller units cut M1's
-current to 3.5 uA and the product to -52.1 dBc, but it left 37.9 deg of loop margin
-(doc/failures.md).
+What is left in M1 is 3 to 4 uA per tone at -1 dBFS in fast mode. It is mostly the
+current that charges Z's capacitance as Z follows the ring's load, and part of it is in
+phase with vring, which no capacitor cancels. In slow mode M1 runs at a quarter of its
+current while Z must still swing as far, so a 60 uA bleeder from vring, on in slow mode
+only, raises M2's transconductance and halves Z's swing. The bleeder also lifts the
+slow-mode loop margin, but in fast mode a bleeder cost margin (doc/failures.md).
 
-The fix keeps the Miller compensation and gives its current another source. Two MIM
-units (CF, 3.6 pF) run from vin into the bias reference node ibias, which is now the
-follower's eleventh pin. The reference diode passes CF's current on to the Ib1 units
-three times over and, through MN2 and the PMOS diode, to the Ib2 units once, so Ib1 - Ib2
-moves by twice CF's current. Because vring follows vin, that matches the Miller current,
-and M1's current stays flat. Everything on the loop's path is unchanged, and the
-capacitor adds no noise source. CF's size was swept (2.7, 3.6 and 4.5 pF gave -57.0,
--60.4 and -58.1 dBc at tt, on the extracted follower netlist with CF added by hand), and beyond 3.6 pF the follower peaks at 5.5 MHz.
+| Mode | Corner | vring IM2 at -1 dBFS | vring IM3 at -1 dBFS | Before (commit 25c792b) |
+|---|---|---|---|---|
+| fast | tt | -58.8 dBc | -58.6 dBc | IM2 -48.0, IM3 -41.0 dBc |
+| fast | slow_cold | -57.3 dBc | -57.0 dBc | IM3 -31.9 dBc |
+| fast | fast_hot | -59.9 dBc | -58.9 dBc | |
+| slow | tt | -57.2 dBc | -56.8 dBc | IM2 -38.3 dBc |
+| slow | slow_cold | -55.8 dBc | -56.0 dBc | |
+| slow | fast_hot | -61.2 dBc | -58.3 dBc | |
 
-| Corner | M1 current per tone | vring at f2 - f1 |
-|---|---|---|
-| tt | 3.5 uA (11.6 uA before) | -61.2 dBc (-36.8 dBc before) |
-| slow_cold | 2.9 uA | -56.5 dBc |
-| fast_hot | 3.5 uA | -60.0 dBc |
+The table comes from follower_im2 (bias, drawn follower and ring with its tap clock
+loads, tones at 5.08 and 5.86 MHz in fast mode and 1.17 and 1.56 MHz in slow mode,
+through 1 kohm, ibias from 40 uA with 10 Mohm and 2 pF), run with signoff sim on the tree
+of commit f960325. The project rows follower_im2_full and follower_im3_full hold both
+products at -54 dBc or less at every corner in both modes, and the ibias pin now swings
+by 0.02 to 0.03 mV with these tones (row ibias_pin_swing, at most 5 mV). The slow-mode
+record places f2 - f1 on its lowest bin, where a slow drift of vring over the record
+would also land, so the slow-mode IM2 is an upper bound.
 
-These come from follower_im2 on the drawn follower with CF (own runs, tones at 5.08 and
-5.86 MHz). The runs before the change were made at tt only. On the whole converter the two tones now read 52.9 dB after
-correction at tt (CI), 47.1 dB at slow_cold and 51.4 dB at fast_hot (doc/datasheet.md). At
-slow_cold what is left is IM3 at -47.8 dBc after correction, which vring does not carry
-(-66.8 dBc), so the 1.1 dB of margin there is set elsewhere in the converter. One tone at
-2.73 MHz and -1 dBFS leaves its second harmonic at -48.0 dBc after correction with either
-follower, so that harmonic is not this path either. Both are listed in signoff/pending.
+The reference no longer sees the input, so a capacitance at the ibias pin no longer
+moves the cancellation. With 0 and 5 pF there in place of the testbenches' 2 pF,
+vring's IM2 at -3 dBFS reads CB0 and CB5 dBc at tt (follower_im2, own runs).
 
-Slow mode keeps one unit of each mirror, so the feedforward gives only a quarter of the
-current that it would need. At the top of the slow band (1.17 and 1.56 MHz, tt) the
-product falls from -35.0 to -39.8 dBc only (follower_im2, slow mode). A slow-mode feedforward would need four
-times the capacitance or its own switched mirror, and this stays open in signoff/pending.
+On the whole converter the two tones read TWOTONE_TABLE
 
-vring reaches vin through M1's gate capacitance and the 1 kohm source, so the
-feedforward closes a second path around the loop. It costs margin in fast mode at
-slow_cold, where the loop now reads 50.6 deg at the top input against 58.7 deg before
-(loop, CI check of commit d16f69d).
+#### Full-range steps
 
-The feedforward also costs the typical tone. At 1.17 MHz and -6 dBFS the third harmonic
-after correction rose from -59.9 to -53.6 dBc and the fifth from -75.0 to -55.9 dBc, and
-tone_tt fell from 52.8 to 48.7 dB, against the specification's 38 dB. The odd harmonics
-are already in the raw code, so they come from the core. How the feedforward makes them
-is not found yet, and it is listed in signoff/pending.
+A full-range step through the 1 kohm source is the follower's large-signal case. On the
+rising step Ib2 falls to zero for a few nanoseconds while CF charges ff, and M1 then takes
+the whole of Ib1, which bounds vring's overshoot by VSG1's rise from 75 to 200 uA. vring
+overshoots by 0.4 to 2.3 mV in fast mode (step testbench). The falling step is the hard
+one. While vring slews down at the ring's current (about 8 mV/ns), M1 takes all of Ib1,
+M3 turns off, and Ib2 drives Z toward vdda, from where M3 must bring it back at
+Ib1 - Ib2 alone. Without help vring undershot by 161 mV and raw had not settled 16
+periods after it moved. The Z clamp in the bias now catches Z 130 to 170 mV above its
+operating point, and raw settles within 5 to 6 periods at every corner in both modes,
+but vring still undershoots by 67 to 89 mV in fast mode and 38 to 46 mV in slow mode,
+against the step row's 30 mV (step testbench, signoff sim on the tree of commit f960325).
+A clamp closer to Z's operating point would leak a current that moves with Z's swing,
+and M1 would carry it. The row stays open in signoff/pending with three attempts in
+doc/failures.md. `on` never falls during either step, and the ibias pin moves by 8 mV.
 
 ### Ring
 
@@ -254,7 +261,7 @@ its own in signoff/ for DRC, LVS, extraction and one row on the block alone.
 | Block | Size | Area | Own row |
 |---|---|---|---|
 | ring | 34.90 x 12.14 um | 424 um2 | stage_spread: largest less smallest stage delay at mid-scale, at most 2.2 % of the mean |
-| fvf | 232.9 x 67.3 um | 15676 um2 | follower_dc_gain: vring over vin from the bottom input to the top, follower alone under a poly load of 36 uA, 0.90 to 1.00 |
+| fvf | 164.0 x 67.3 um | 11037 um2 | follower_dc_gain: vring over vin from the bottom input to the top, follower alone under a poly load of 36 uA, 0.90 to 1.00 |
 
 ![ring](ring_layout.png)
 
@@ -286,11 +293,9 @@ The follower places M2 as one array of four rows of 60 fingers (upper left), and
 two rows of 84 fingers in units D C B A A B C D with two dummies at each end (upper
 right), so that M1A alone in slow mode and all four segments in fast mode share one
 centroid. The MIM units form one row below them: the two decoupling units, then the
-three Miller units beside Z with RZ next to them, and the two feedforward units CF1 and
-CF2 at the right end, 3 um clear of the last Miller unit. Their bottom plates hang from
-vin's column, and ibias rises from their top plates on metal4 to a pin on the top edge
-above CF1. That pin is not beside ib1, vb and ib2, because the way there would run along
-the Kelvin pair and Z. Force (M2's drain) and sense (M1's
+three Miller units beside Z with RZ next to them. The feedforward capacitor now belongs
+to the bias, which is not drawn yet, so the follower has lost the two units and the
+ibias pin that it carried at commit d16f69d. Force (M2's drain) and sense (M1's
 source) leave as a Kelvin pair at the top edge, side by side, and the core joins them at
 that one point of the vring strap. Magic extracts each finger as its own device, and
 finger by finger the loop testbench ran past its 20 minutes, so the netlist that the
@@ -301,8 +306,7 @@ the same either way to 0.01 deg.
 Magic's extraction of the follower puts 248 fF between force and zc and 263 fF from
 force to vssa. Most of it looks like metal4 over metal3 counted inside the MIM area
 (0.084 fF/um2 times that area), which would add about 4.6 % to the Miller capacitor and
-4 % to the decoupling. It also puts 163 fF between ibias and vin, most likely the
-same count over the feedforward units. We have left it in the simulated netlist and listed it to be
+4 % to the decoupling. We have left it in the simulated netlist and listed it to be
 checked. M2's four copies come from one device with mult=4, so they share one mismatch
 draw; M2 acts as one device, so its own mismatch does not matter here.
 
