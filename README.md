@@ -28,36 +28,44 @@ with a quarter of the follower bias. The design and its blocks are described in
 
 doc/datasheet.md gives every row of the specification at each corner with its source,
 the untrimmed figures, the upper band, power, area, figures of merit and the model's long
-records. The figures there come from the clean-clone CI check of commit a6e971c (`.ci/run`
-with an empty HOME), which ended in SIGNOFF PASS on all three configurations in 2739 s,
-unless they name another run. In short:
+records. The figures there come from the clean-clone CI check of commit 22c426d (`.ci/run`
+with an empty HOME), unless they name another run. That check ended in SIGNOFF PASS on fvf
+and ring and SIGNOFF FAIL on nave_tally, because one step run (fast_hot, slow mode) ran past
+its 15 minutes while other simulations of ours shared the machine. The testbench now has
+30 minutes, and that run alone met step_periods and step_on (doc/datasheet.md). In short:
 
 | Row | Limit | Worst over the corners | Where |
 |---|---|---|---|
-| tone_tt, SNDR after correction, -6 dBFS, transistors | at least 38 dB | 48.7 dB (35.5 dB before correction) | tt |
-| twotone_tt (project row), two tones near 5.5 MHz, -3 dBFS together, transistors | at least 46 dB | 52.9 dB (IM2 -56.7 dBc, IM3 -54.5 dBc) | tt |
-| model_fast / model_slow, SNDR after correction, -3 dBFS | at least 46 / 52 dB | 49.1 / 56.2 dB | mismatch samples |
-| model_twotone (project row), two tones, model | at least 46 dB | 48.0 dB | slow_cold, mismatch samples |
-| model_agree, model against transistors | at most 2 % FS | 1.30 % FS | slow_cold |
-| midscale | at most 2 LSB | 1.27 LSB | fast_hot |
+| tone_tt, SNDR after correction, -6 dBFS, transistors | at least 38 dB | 51.9 dB (35.8 dB before correction) | tt |
+| twotone_tt (project row), two tones near 5.5 MHz, -3 dBFS together, transistors | at least 46 dB | 50.0 dB (IM2 -53.5 dBc, IM3 -55.8 dBc) | tt |
+| twotone_full_tt (project row), the same at -1 dBFS together | at least 46 dB | 51.6 dB (IM2 -59.0 dBc, IM3 -52.6 dBc) | tt |
+| follower_im2_full, follower_im3_full (project rows), vring at -1 dBFS together | at most -54 dBc | -55.8 dBc | slow_cold, slow mode |
+| step_periods / step_overshoot (project rows), full-range steps | at most 6 periods / 30 mV | 6 periods / 89.4 mV (open) | slow_cold, fast mode |
+| model_fast / model_slow, SNDR after correction, -3 dBFS | at least 46 / 52 dB | 49.4 / 57.1 dB | slow_cold, mismatch samples |
+| model_twotone (project row), two tones, model | at least 46 dB | 47.7 dB | slow_cold, mismatch samples |
+| model_agree, model against transistors | at most 2 % FS | 1.19 % FS | slow_cold |
+| midscale | at most 2 LSB | 1.42 LSB | tt |
 | startup | at most 8 periods | 8 | every corner |
-| loop_pm | at least 45 deg | 50.6 deg | slow_cold, fast mode |
-| noise, estimated from .noise | at most 50 uVrms | 30.4 uVrms | fast_hot |
-| power_tt, analog core | at most 3 mW | 0.684 mW | tt |
+| loop_pm | at least 45 deg | 56.5 deg | slow_cold, fast mode |
+| noise, estimated from .noise | at most 50 uVrms | 39.0 uVrms | fast_hot |
+| power_tt, analog core | at most 3 mW | 0.923 mW | tt |
 | logic_bench, correction, reset | 0 | 0, 0, 0 | |
 | flow_route, flow_setup, flow_hold | 0, at least 0, at least 0 | 0, 0.136 ns (ss), 0.122 ns | |
 
 The follower and the ring with its shifters are drawn, and every row that uses them
 simulates their extracted netlists (capacitance only). The bias stays a schematic, so
 signoff labels the converter's rows "schematic". The stretch row for fast-mode SFDR after
-correction misses at slow_cold (58.7 and 58.8 dB in two of three mismatch samples against 60 dB).
+correction misses at slow_cold (57.1 to 59.8 dB in the three mismatch samples against 60 dB).
 
-Two tones near the top of the band used to leave a difference product of -35 dBc after
-correction, because the follower's Miller current flowed through its sense device. A
-feedforward capacitor from vin into the bias reference now carries that current
-(doc/design.md), and the two-tone SNDR after correction reads 52.9 dB at tt (CI), 47.1 dB
-at slow_cold and 51.4 dB at fast_hot (`make band-twotone`). One tone at -1 dBFS reads 47.5
-to 58.2 dB across the band at tt (`make band`, doc/band.png).
+The follower is built for a receiver's full-scale signal across the band. Its Miller
+current is carried by Ib2, which a feedforward capacitor from vin moves through a mirror
+of its own, so the follower's sense device keeps a steady current and the bias pin sees
+no signal (doc/design.md). Two tones near the top of the band read 47.7 to 55.2 dB after
+correction at -3 dBFS together and 51.6 to 54.7 dB at -1 dBFS over the three corners, and
+57.3 dB in slow mode at -1 dBFS at tt (`make band`, doc/datasheet.md). After a full-range
+step raw settles within 6 periods, but vring still undershoots by up to 89 mV on the
+falling step against the 30 mV that the project row step_overshoot allows
+(signoff/pending).
 
 Planted faults caught in CI: the bias mirror drawn at minimum length (noise), a ring wire
 drawn three times longer (stage spread, ring configuration), a binary tap counter (logic
@@ -68,8 +76,9 @@ moves the model's agreement with the transistors, runs with `signoff run --relea
 
 Own runs outside CI: the follower's supply rejection (supply), the midscale spread over
 ten seeds (`make mismatch`) and the corner crossings (`make crossings`), all from the
-first landings, and the follower's two-tone products (follower_im2) and the band sweep
-(`make band`), all described in doc/design.md and doc/datasheet.md.
+first landings, the band sweep (`make band`), the follower's products with 0 and 5 pF on
+ibias (follower_im2 with `--at cbias`) and the slow-mode core power, all described in
+doc/design.md and doc/datasheet.md.
 
 ## Use
 
@@ -124,9 +133,11 @@ their 20 minutes.
 | Testbench | Runs | Minutes per run | minutes setting |
 |---|---|---|---|
 | flow | 1 | 11.5 (8 threads) | 40 |
-| model | 9 (3 corners, 3 samples) | 3.4 to 4.0, plus about 1 for model_twotone | 30 |
+| model | 9 (3 corners, 3 samples) | 3.4 to 4.0, plus about 1 for model_twotone (ring levels of 130 ns since commit 22c426d) | 30 |
 | tone | 1 (tt) | 13.4 | 40 |
-| twotone | 1 (tt) | about 13 | 40 |
+| twotone | 2 (tt, -3 and -1 dBFS) | about 13 each (a slow-mode run for `make band`, about 55) | 100 |
+| follower_im2 | 6 (3 corners, 2 modes) | about 4 to 5 alone | 20 |
+| step | 6 (3 corners, 2 modes) | 1.2 to 1.6 fast, 4 to 6 slow, with two runs sharing the machine | 30 |
 | loop | 6 | 6.4 to 7.3 | 20 |
 | midscale | 18 (3 corners, 2 modes, 3 samples) | 1.5 to 2.2 fast, 5.5 to 8.4 slow | 20 |
 | startup | 6 | 1.4 to 1.7 fast, 4.8 to 6.1 slow | 20 |
@@ -141,3 +152,9 @@ all). The faults took 86 s and the fvf and ring configurations about 2 minutes. 
 whole check, with the build and the project's own tests, took 2479 s on 8 cores. The
 circuit fault on the shifters runs with --release only, because signoff runs a fault's
 nine model runs one at a time (about 35 minutes).
+
+The full-scale follower added the rows follower_im2_full, follower_im3_full,
+ibias_pin_swing, step_periods, step_overshoot, step_on and twotone_full_tt, 13 runs in
+all. The clean-clone check of commit 22c426d took 4127 s for its spec check, but up to five
+band runs of ours shared the 8 cores with it, so how long a check takes on a machine of
+its own was not measured at this landing. The 30 minutes that CI aims at are not met.

@@ -105,17 +105,20 @@ far enough below vdda at fast_hot for the Ib2 source. The top of the range there
 down by 20 mV, and the bottom by 10 mV so that the drawn ring still spans 60 edges at
 fast_hot. The project row follower_headroom holds the least VDS - Vdsat of M1, M2, M3 and
 the mirror outputs, from the bottom input to full scale + 5 %, at 50 mV or more at every
-corner in both modes. M2 is the device that sets it, with 57 mV at slow_cold in fast mode
-(headroom, schematic).
+corner in both modes. M2 is the device that sets it, with 55.3 mV at slow_cold in fast
+mode and 53.8 mV in slow mode, where the bleeder adds to M2's current (headroom, CI check of
+commit 22c426d). The bleeder was cut from 100 to 60 uA for this (doc/failures.md).
 
 A 5.4 pF Miller capacitor (three MIM units) from Z to vring, with a 1.2 kohm
 res_high_po_0p69 in series against the right-half-plane zero, compensates the loop, and
 4.2 pF of MIM decouples vring. Adding decoupling lowers the output pole and costs margin,
 so the margin came from the Miller capacitor. With the drawn follower and ring, the loop
 crosses over at 16.4 to 22.3 MHz in fast mode and 4.8 to 5.1 MHz in slow mode at the bottom
-input. The worst margins are 50.6 deg in fast mode (slow_cold, top input) and 53.7 deg in
-slow mode (slow_cold), against the row's 45 deg (loop, CI check of commit d16f69d, with the
-feedforward below). Fast mode at slow_cold is now under the 52 deg that we aim at.
+input. The worst margins are 56.5 deg in fast mode (slow_cold, top input) and 76.9 deg in
+slow mode (fast_hot), against the row's 45 deg (loop, CI check of commit 22c426d). The
+slow-mode bleeder (see Bias mirror) raised slow mode from 53.7 deg, and taking the
+feedforward off the reference gave fast mode back the 6 deg that the earlier feedforward
+had cost it.
 
 The follower rejects ripple on vdda by 27.7 dB at 1 MHz at tt and slow_cold and by
 27.8 dB at fast_hot, with the ring running at full scale + 5 % in fast mode (supply own
@@ -192,9 +195,20 @@ would also land, so the slow-mode IM2 is an upper bound.
 
 The reference no longer sees the input, so a capacitance at the ibias pin no longer
 moves the cancellation. With 0 and 5 pF there in place of the testbenches' 2 pF,
-vring's IM2 at -3 dBFS reads CB0 and CB5 dBc at tt (follower_im2, own runs).
+vring's IM2 at -3 dBFS reads -55.97 dBc with either, and IM3 -55.44 and -55.47 dBc
+(follower_im2 at tt, own runs on the tree of commit f960325). At -3 dBFS both products sit
+at about 80 uV, the same as at -1 dBFS, so what the block testbench reads at these levels
+is a floor of the testbench and the follower, not a product that grows with the tones.
 
-On the whole converter the two tones read TWOTONE_TABLE
+On the whole converter the two tones read 51.6, 53.7 and 54.7 dB after correction at
+-1 dBFS together at tt, slow_cold and fast_hot (41.0 and 31.3 dB at tt and slow_cold
+before), 50.0, 47.7 and 55.2 dB at -3 dBFS, and 57.3 dB in slow mode at -1 dBFS at tt
+(`make band` at commit f960325, doc/datasheet.md). At -3 dBFS and tt the old follower read
+52.9 dB, so that one point lost 2.9 dB, with IM2 at -53.5 dBc after correction while
+vring carries the product at about 80 uV. That loss is not explained yet and is listed in
+signoff/pending. With the reference free of the input, the typical tone (tone_tt) reads
+51.9 dB again (CI check of commit 22c426d), against 48.7 dB with the earlier feedforward
+and 52.8 dB before it.
 
 #### Full-range steps
 
@@ -421,30 +435,35 @@ interpolated inside its step.
 | kappa, fast mode | Re(P_d / (conj(D1) D2)), with D = j w P, from the phasors P of vring at f1 and f2 and P_d at f2 - f1. The core runs on transistors with the ring running, and two tones at 4.6875 and 6.25 MHz, -3 dBFS together, come through 1 kohm over a 0.64 us record after 0.6 us (model_twotone) |
 | kappa, slow mode | 0 |
 
-Before the feedforward, kappa read -2.44e-16 s^2/V at tt and the model's two-tone record
-gave IM2 at -36.7 dBc after correction, against -35.3 dBc on transistors. With the
-feedforward, the block run's product at f2 - f1 lies almost wholly in quadrature with the
-slope-squared form (imaginary share 0.99), kappa falls to about -5e-18 s^2/V at tt, and the model
-reads IM2 at -71.7 to -89.9 dBc over its three mismatch samples against -56.7 dBc on
-transistors (model and twotone, CI check of commit a6e971c). What is
-left on the transistors is therefore not this term, and that disagreement is listed in
-signoff/pending. Slow mode carries no term. Its block run would need 1.3 us of settling and
-a 2.56 us record, three times the CPU time of the fast run, and one such run at tt read
-kappa = -4.42e-15 s^2/V before the feedforward. The slow tone at 281 kHz moved by 0.1 dB
-with that value, so the slow rows do not depend on it, but the model's slow two-tone
-figures must not be quoted.
+Before the first feedforward, kappa read -2.44e-16 s^2/V at tt and the model's two-tone
+record gave IM2 at -36.7 dBc after correction, against -35.3 dBc on transistors. With the
+feedforward into Ib2's own mirror, kappa reads -2.0e-18 to -3.3e-18 s^2/V at slow_cold
+over the three mismatch samples, and the block run's product at f2 - f1 reads -62.6 to
+-64.2 dBc (model, signoff sim at slow_cold on the tree of commit 22c426d). What is left
+on the transistors is not of the slope-squared form, so the model's IM2 no longer follows
+the transistors', and that disagreement is listed in signoff/pending. Slow mode carries no
+term. Its block run would need 1.3 us of settling and a 2.56 us record, three times the
+CPU time of the fast run, so the model's slow two-tone figures must not be quoted.
+
+The follower's large-signal limit lies outside the band, so the model carries none. Ib2
+(125 uA) runs out against the Miller current only when vring slews faster than
+Ib2 / 5.4 pF = 23 V/us, four times the slope of a full-scale tone at 6.25 MHz. The model
+records two tones at -3 and at -1 dBFS together, so its -1 dBFS figure can be set beside
+the transistors' twotone_full_tt.
 
 What the model leaves out: the ring's own jitter (ngspice devices are silent in transient,
 so the noise is an estimate from .noise and white), the shifter delay's change with vring
 (d_e is taken at mid-scale, and a delay that moves slowly with the input only shifts the
-sample instants), and the ring's load step at run.
+sample instants), the ring's load step at run, and the follower's recovery from a
+full-range step (see Full-range steps).
 
 The model testbench (benches/model.tcl) runs as one command testbench at each corner and
 mismatch sample. It simulates model_ring, model_follower, model_twotone and model_dc on transistors
 through signoff's netlists, writes the parameter file, and then runs the model: a
 33-level DC staircase in each mode and the Tcl fit, a -3 dBFS tone of 2048 samples in
-each mode through the fitted correction, a fast-mode two-tone record of 2048 samples at
-5.078125 and 5.859375 MHz (bins 104 and 120, the converter's two-tone tones), and the five
+each mode through the fitted correction, fast-mode two-tone records of 2048 samples at
+5.078125 and 5.859375 MHz (bins 104 and 120 of 2048, which are bins 13 and 15 of the
+converter's 256-sample two-tone record), at -3 and at -1 dBFS together, and the five
 DC inputs of model_dc. model_dc is
 the whole converter on transistors (extracted ring and follower, schematic bias) at
 those five inputs. The agreement figure is the largest difference of mean raw codes,

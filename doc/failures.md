@@ -109,3 +109,6 @@ slow_cold at -1 dBFS, and slow mode's IM2 at -38.3 dBc.
 | In the CI check of commit c661686 the fault correction_no_clamp.patch no longer applied, and raw_previous_unreset.patch did not apply to the tree of the next commit. | Both were written against the correction and raw modules before their pipelines changed. | Both patches were written again against the committed modules, and each was applied to a copy and caught by its testbench before the next check. |
 | In the same check the slow-mode headroom run at tt ran past its 5 minutes and gave no value. | A second flow run of ours shared the machine with the check. | The headroom testbench has 15 minutes. |
 | In one CI check, ngspice aborted with "free(): double free" within a minute of starting the tone's sine run, so tone_tt gave no value. Five of five tries in a later review run did the same. | The d_cosim wrapper opened its correction file with $fopen, and the abort followed that call with or without $fclose. | The wrapper reads correction.hex with $readmemh. tone_tt then ran through in the next CI check. The testbench still keeps an aborted run's log as NAME.crash.log, reports the abort and runs once more; a second abort fails the testbench. |
+| With the full-scale follower, the model testbench stopped at slow_cold in mismatch sample 3: "model_ring: 5 periods do not fit in level 0" (signoff sim model at slow_cold on the tree of commit f960325). | The ring's fifth period at the bottom level ended at 221 ns, just past the 220 ns end of its window (120 ns levels, 40 ns of settling). | Levels of 130 ns. The three samples then read model_fast 49.4 to 50.5 dB and model_agree 0.98 to 1.19 % FS at slow_cold. |
+| The row ibias_pin_swing was refused as "not measured", because signoff took 0.025 mV against a 5 mV limit for a missing unit prefix (signoff sim follower_im2 at tt). | The swing really is that small once the feedforward left the reference. | The follower_im2 bench lists ibias_peak_mv in as_printed. |
+| In the clean-clone CI check of commit 22c426d the slow-mode step run at fast_hot ran past its 15 minutes, so the three step rows gave no value there and nave_tally ended SIGNOFF FAIL. | Up to five band runs of ours shared the 8 cores with the check, and a slow-mode step run takes 4 to 6 minutes alone. | The step testbench has 30 minutes. The same run alone took 5.8 minutes and met step_periods and step_on (signoff sim). |
