@@ -129,10 +129,10 @@ The figures before the change are the tt runs of `make band` at commit d16f69d.
 
 | Tone | tt SNDR / SFDR | slow_cold SNDR / SFDR | fast_hot SNDR / SFDR | tt before | Run (cycles in 256 samples) |
 |---|---|---|---|---|---|
-| 1.171875 MHz | 50.8 / 53.1 dB | 50.4 / 54.5 dB | FH3 | 51.6 / 54.6 dB | 3 |
-| 2.734375 MHz | 53.1 / 57.6 dB | 50.5 / 53.6 dB | FH7 | 47.5 / 48.0 dB | 7 |
-| 4.296875 MHz | 58.1 / 65.0 dB | 57.5 / 62.7 dB | FH11 | 57.2 / 62.9 dB | 11 |
-| 5.859375 MHz | 54.6 / 59.6 dB | 56.8 / 61.5 dB | FH15 | 58.2 / 66.5 dB | 15 |
+| 1.171875 MHz | 50.8 / 53.1 dB | 50.4 / 54.5 dB | 54.7 / 59.5 dB | 51.6 / 54.6 dB | 3 |
+| 2.734375 MHz | 53.1 / 57.6 dB | 50.5 / 53.6 dB | 52.1 / 53.1 dB | 47.5 / 48.0 dB | 7 |
+| 4.296875 MHz | 58.1 / 65.0 dB | 57.5 / 62.7 dB | 56.6 / 62.3 dB | 57.2 / 62.9 dB | 11 |
+| 5.859375 MHz | 54.6 / 59.6 dB | 56.8 / 61.5 dB | 60.5 / 65.4 dB | 58.2 / 66.5 dB | 15 |
 
 Above 3.1 MHz the harmonics fall out of the band, so the tone's own SNDR is the
 quantizer's. At 2.73 MHz the second harmonic, which read -48.0 dBc after correction with
@@ -140,6 +140,9 @@ both earlier followers, now stays under -57.6 dBc at tt, so the tone gains 5.6 d
 not trace which path the new follower removed.
 
 ![SNDR and SFDR against input frequency](band.png)
+
+The plot (scripts/band.gp from build/band) draws the single tones of the tree of commit
+22c426d and the two-tone runs of commit f960325, whose circuits are the same.
 
 ## Full-range steps
 
