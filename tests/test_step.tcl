@@ -25,13 +25,13 @@ proc step_run {name codes raw {plan {}} {valid {}}} {
 
 # Down: codes leave 80 at 2 periods after the step and settle at the 6th (5 periods).
 # Up: codes leave 20 at 1 period, pass 85 and settle at the 3rd (3 periods).
-# step_down_worse.raw: vring falls from 1.35 to 1.03 V and settles at 1.05 V (20 mV) with
+# step_down_worse.txt: vring falls from 1.35 to 1.03 V and settles at 1.05 V (20 mV) with
 # a 1 mV triangle in its last 4 periods, then rises to 1.362 V and settles at 1.35 V
 # (12 mV). ibias spans 0.62 to 0.92 V after the first step, vb 1.0 to 1.2 V, and on
 # dips to 1.0 V before the steps.
 check step_known_down_worse {
     set codes [step_codes {80 81 60 40 30 25 21} {20 50 85}]
-    set values [post step.tcl [step_run step_down_worse $codes step_down_worse.raw]]
+    set values [post step.tcl [step_run step_down_worse $codes step_down_worse.txt]]
     foreach {name expected} {
         periods_down 5 periods_up 3 periods 5 latency_down 2 latency_up 1 settled_down 1 settled_up 1
         code_start 80.500 final_down 20.500 final_up 80.500
@@ -49,7 +49,7 @@ check step_known_down_worse {
 # spans 0.70 to 0.85 V after the first step (1.2 V before it), and on dips to 0.85 V.
 check step_known_up_worse {
     set codes [step_codes {80 50 15} {20 21 40 60 70 76 79}]
-    set values [post step.tcl [step_run step_up_worse $codes step_up_worse.raw]]
+    set values [post step.tcl [step_run step_up_worse $codes step_up_worse.txt]]
     foreach {name expected} {
         periods_down 3 periods_up 5 periods 5 latency_down 1 latency_up 2
         overshoot_down_mv 12.00 overshoot_up_mv 20.00 overshoot_mv 20.00
@@ -64,7 +64,7 @@ check step_unsettled_counts_whole_window {
     # up step's first code (40) has not left that level, though it lies 3 LSB above its mean.
     set down {80 81}
     for {set code 60} {$code >= 34} {incr code -2} { lappend down $code }
-    set values [post step.tcl [step_run step_ramp [step_codes $down {40 50 85}] step_down_worse.raw]]
+    set values [post step.tcl [step_run step_ramp [step_codes $down {40 50 85}] step_down_worse.txt]]
     expect {[dict get $values periods_down] == 16 && [dict get $values settled_down] == 0} "ramp: [dict get $values periods_down] periods, settled [dict get $values settled_down]"
     expect {[dict get $values periods] == 16} "worst [dict get $values periods]"
     expect {[dict get $values periods_up] == 3 && [dict get $values latency_up] == 1} "up step: [dict get $values periods_up] periods from [dict get $values latency_up]"
@@ -73,13 +73,13 @@ check step_unsettled_counts_whole_window {
 check step_missing_or_garbled_input_fails {
     set codes [step_codes {80 81 60 40 30 25 21} {20 50 85}]
     expect_error {post step.tcl [step_run step_no_raw $codes {}]} "*no file*step.raw*"
-    expect_error {post step.tcl [step_run step_cut $codes step_cut.raw]} "*cut short*"
+    expect_error {post step.tcl [step_run step_cut $codes step_cut.txt]} "*cut short*"
     set plan [string map {" tup 3.45e-7" ""} $step_plan]
-    expect_error {post step.tcl [step_run step_no_tup $codes step_down_worse.raw $plan]} "*the plan has no tup*"
-    set folder [step_run step_no_codes $codes step_down_worse.raw]
+    expect_error {post step.tcl [step_run step_no_tup $codes step_down_worse.txt $plan]} "*the plan has no tup*"
+    set folder [step_run step_no_codes $codes step_down_worse.txt]
     file delete [file join $folder codes.vcd]
     expect_error {post step.tcl $folder} "*vcd: no file*"
-    expect_error {post step.tcl [step_run step_flat [lrepeat 51 80] step_down_worse.raw]} "*raw ends at 80.00, within 4.0 LSB*"
+    expect_error {post step.tcl [step_run step_flat [lrepeat 51 80] step_down_worse.txt]} "*raw ends at 80.00, within 4.0 LSB*"
     set valid [concat [lrepeat 5 0] [lrepeat 10 1] 0 [lrepeat 35 1]]
-    expect_error {post step.tcl [step_run step_invalid $codes step_down_worse.raw {} $valid]} "*raw_valid is low*"
+    expect_error {post step.tcl [step_run step_invalid $codes step_down_worse.txt {} $valid]} "*raw_valid is low*"
 }

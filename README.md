@@ -155,6 +155,7 @@ nine model runs one at a time (about 35 minutes).
 
 The full-scale follower added the rows follower_im2_full, follower_im3_full,
 ibias_pin_swing, step_periods, step_overshoot, step_on and twotone_full_tt, 13 runs in
-all. The clean-clone check of commit 22c426d took 4127 s for its spec check, but up to five
+all. The clean-clone check of commit 22c426d took 4361 s from the clone to the end of
+`.ci/run` (its spec check 4127 s), but up to five
 band runs of ours shared the 8 cores with it, so how long a check takes on a machine of
 its own was not measured at this landing. The 30 minutes that CI aims at are not met.
