@@ -11,7 +11,7 @@ fitted per part removes the ring's bow. doc/design.md describes the circuits.
 | Pin | Direction | Function |
 |---|---|---|
 | vin | input | 0.050 to 0.340 V full scale, from 1 kohm |
-| ibias | input | 40 uA. Bias and follower run while it flows, and removing it powers the core down |
+| ibias | input | 40 uA. Bias and follower run while it flows, and removing it powers the core down. The testbenches drive it with 10 Mohm and 2 pF beside the source, and it carries no more than 0.03 mV of the input |
 | en | input | high starts conversion, at least 1.3 us after ibias starts to flow |
 | slow | input | 1 selects slow mode, changed only while en is low |
 | clk | input | sample clock at Fs |
