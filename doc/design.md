@@ -130,9 +130,10 @@ the ring starts, and the follower answers the ring's load step. Starting the fol
 itself from en was tried twice and missed the start-up row (doc/failures.md), because
 its start slews the Miller capacitor through about 1.65 V at M1's current. The
 follower's own start from ibias therefore has to be over before en rises: en must
-follow ibias by at least 1.3 us, set by slow_cold in slow mode, where vring settles
-993 ns after ibias starts (startup_follower, schematic follower, extracted ring). The
-larger Miller capacitor lengthened this from 700 ns in the first landing.
+follow ibias by at least 1.3 us, set by slow_cold in slow mode. There vring settled 993 ns
+after ibias started with the old bias, and settles 696 ns after it with the full-scale
+bias, whose larger Ib2 slews Z faster (startup_follower at slow_cold in slow mode, signoff
+sim on the tree of commit 85b1606, drawn follower and ring, schematic bias).
 While the ring is held, vring overshoots by at most 13 mV at power-up. With ibias
 flowing and en low, the core draws 0.15 to 0.24 mA (startup_follower, every corner, first landing; 0.22 to
 0.24 mA at the crossings with the drawn blocks), so
