@@ -392,7 +392,7 @@ up to -1 dBFS together, full-range steps, and a bias source with a capacitance o
      - serious
      - The feedforward drives a mirror of its own that sets Ib2 alone, so Ib2 falls by
        the Miller current and M1 and M3 both keep a steady current. Ib2 is raised to
-       125 uA and Ib1 to 200 uA (M1 stays near 75 uA).
+       about 122 uA and Ib1 to 200 uA (M1 at 78.5 uA, near its old 75 uA).
      - Project rows follower_im2_full and follower_im3_full (follower_im2 at -1 dBFS,
        every corner, both modes, CI) and twotone_full_tt (whole converter at -1 dBFS,
        tt, CI); ``make band`` (both levels at the three corners).

@@ -52,8 +52,8 @@ testbench can open the loop by instancing the blocks itself.
 A 40 uA reference from the bench flows into an NMOS diode (L = 2 um). Four NMOS units
 of 50 uA give Ib1 = 200 uA, which sinks at the fold node Y. Four NMOS feed units of
 15 uA from the same reference feed four PMOS diode units on node ff, and four PMOS units
-of about 31 uA mirror ff into Z, so Ib2 is about 125 uA and M1 carries Ib1 - Ib2, near
-75 uA. A 20 uA PMOS diode on pgate makes 10 uA for a narrow NMOS diode, whose gate is the
+of about 30 uA mirror ff into Z, so Ib2 is about 122 uA and M1 carries Ib1 - Ib2, 78.5 uA
+at tt (follower_im2, CI check of commit 22c426d). A 20 uA PMOS diode on pgate makes 10 uA for a narrow NMOS diode, whose gate is the
 cascode bias Vb, so Y sits near 0.35 V. The ff units are 0.5 um long, so ff's pole lies
 far above the band, and every NMOS mirror device is at least 2 um long, because the
 reference's flicker noise reaches the input through M1.
@@ -166,8 +166,8 @@ flat, so the fold node no longer swings (2.1 mV per tone at tt, against 64.6 mV 
 The feed, the diode and the Ib2 units switch together in slow mode, so the mirror ratio
 and the cancellation are the same in both modes. Because CF is driven from vin and not
 from vring, it lies outside the loop and leaves the loop gain as it was. Ib2 was raised
-from 40 to 125 uA so that it never runs out against the Miller current, and Ib1 from 120
-to 200 uA to keep M1 near its old 75 uA, which keeps vring's range and M2's headroom.
+from 40 to about 122 uA so that it never runs out against the Miller current, and Ib1 from 120
+to 200 uA to keep M1 near its old 75 uA (78.5 uA now), which keeps vring's range and M2's headroom.
 
 What is left in M1 is 3 to 4 uA per tone at -1 dBFS in fast mode. It is mostly the
 current that charges Z's capacitance as Z follows the ring's load, and part of it is in
@@ -447,8 +447,8 @@ term. Its block run would need 1.3 us of settling and a 2.56 us record, three ti
 CPU time of the fast run, so the model's slow two-tone figures must not be quoted.
 
 The follower's large-signal limit lies outside the band, so the model carries none. Ib2
-(125 uA) runs out against the Miller current only when vring slews faster than
-Ib2 / 5.4 pF = 23 V/us, four times the slope of a full-scale tone at 6.25 MHz. The model
+(about 122 uA) runs out against the Miller current only when vring slews faster than
+Ib2 / 5.4 pF, about 23 V/us, four times the slope of a full-scale tone at 6.25 MHz. The model
 records two tones at -3 and at -1 dBFS together, so its -1 dBFS figure can be set beside
 the transistors' twotone_full_tt.
 
