@@ -156,8 +156,9 @@ change alone.
      - With ibias flowing and en low, the follower and the held ring draw 0.25 to
        0.32 mA, so en low is no longer a low-power state.
      - minor
-     - The standby current is stated, and ibias removal is named as the only
-       power-down.
+     - The standby current is stated. No requirement asks for a power-down and the
+       core has none: removing ibias stops the follower and the ring, but the supply
+       current then falls only slowly.
      - Stated in doc/design.md; no row binds standby power.
 
 

@@ -11,7 +11,7 @@ fitted per part removes the ring's bow. doc/design.md describes the circuits.
 | Pin | Direction | Function |
 |---|---|---|
 | vin | input | 0.050 to 0.340 V full scale, from 1 kohm |
-| ibias | input | 40 uA. Bias and follower run while it flows, and removing it powers the core down. The testbenches drive it with 10 Mohm and 2 pF beside the source, and it carries no more than 0.03 mV of the input |
+| ibias | input | 40 uA. Bias and follower run while it flows; removing it stops the follower and the ring, but the supply current then falls only slowly. The testbenches drive it with 10 Mohm and 2 pF beside the source, and it carries no more than 0.03 mV of the input |
 | en | input | high starts conversion, at least 1.3 us after ibias starts to flow |
 | slow | input | 1 selects slow mode, changed only while en is low |
 | clk | input | sample clock at Fs |
@@ -20,6 +20,13 @@ fitted per part removes the ring's bow. doc/design.md describes the circuits.
 | raw[10:0], raw_valid | output | raw code, one LSB per ring edge, 4 periods after its sample edge |
 | dout[15:0], dout_valid | output | corrected code in raw units with 4 fraction bits, 27 periods after raw |
 | vdda, vddd | supply | 1.62 to 1.98 V |
+
+coef, mid and shift come from a fit to a DC sweep of the part (doc/design.md, Fit). The
+coefficients hold near the temperature of the sweep that made them. Fit the part at the
+temperature where it runs, and fit again when that moves. Every figure here fits at its
+own corner, and a fit made at one end of the temperature range misses the
+specification's 46 dB at the other end. No testbench here fits at one temperature and
+converts at another (doc/design.md, Fit).
 
 ## Modes
 
@@ -59,7 +66,7 @@ correction adds 27 periods.
 | flow_route: routing and antenna violations | 0 | 0 | | | routed logic |
 | flow_setup: worst setup slack (ss_n40C_1v60, tt_025C_1v80, ff_100C_1v95) | at least 0 ns | 0.136 (ss), 1.313 (tt), 1.387 (ff) | | | routed logic, OpenSTA, 5 % derate |
 | flow_hold: worst hold slack (the same and ff_n40C_1v95) | at least 0 ns | 0.163 (ss), 0.144 (tt), 0.129 (ff), 0.122 (ff, -40 C) | | | routed logic, OpenSTA, 5 % derate |
-| phase_spacing (project row): closest pair of the 22 tap-clock edges | at least 0.5 of period/22 | 0.86 | 0.73 | 0.86 | transistors, extracted |
+| phase_spacing (project row): closest pair of the 22 tap-clock edges at mid-scale | at least 0.5 of period/22 | 0.86 | 0.73 | 0.86 | transistors, extracted |
 | follower_headroom (project row): least VDS - Vdsat, fast / slow mode | at least 50 mV | 100.7 / 176.3 | 55.3 / 53.8 | 103.0 / 186.9 | transistors, extracted |
 | stage_spread (ring configuration) | at most 2.2 % | 1.75 | 1.77 | 1.70 | extracted ring |
 | follower_dc_gain (fvf configuration), fast / slow mode | 0.90 to 1.00 | 0.995 / 0.995 | 0.996 / 0.996 | 0.995 / 0.994 | extracted follower |

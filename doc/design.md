@@ -22,7 +22,7 @@ the logic.
 | Pin | Direction | Function |
 |---|---|---|
 | vin | input | 0.050 to 0.340 V full scale, from 1 kohm |
-| ibias | input | 40 uA from the bench. Bias and follower run while it flows; removing it is the power-down |
+| ibias | input | 40 uA from the bench. Bias and follower run while it flows; removing it stops the follower and the ring, but the supply current then falls only slowly |
 | en | input | high starts conversion, at least 1.3 us after ibias starts to flow; low stops the ring |
 | slow | input | 1 selects slow mode (25 MS/s), changed only while en is low |
 | clk | input | sample clock at Fs |
@@ -74,8 +74,9 @@ sees. Two more parts of the bias act only at large signals or in slow mode:
 The bias runs whenever ibias flows, and so does the follower. One finger of the
 reference drives a detector against a weak PMOS pull-up (about 1 uA), and an inverter
 turns it into `on`, which is high while ibias flows. With ibias removed, `on` falls,
-the follower's Z is held at vdda and vring is pulled to ground. Removing ibias is the
-only power-down.
+the follower's Z is pulled up toward vdda and vring is pulled to ground, so the follower
+and the ring stop, but the supply current then falls only slowly. No requirement asks
+for a power-down, and the core has none.
 
 ### Follower
 
@@ -239,10 +240,11 @@ tap clock edge comes 3.125 ns after run at both reltol 1e-3 and 1e-4, and the st
 testbench reads 6 periods at both (``make reltol``, tt, extracted ring, schematic
 follower).
 
-The drawn ring spans 62.0 edges per fast sample at tt, 63.0 at slow_cold and 60.1 at
-fast_hot, against the specification's 32 and our target of 60. Its shortest tap period
-at full scale + 5 % leaves the counters 68.7 %, 39.3 % and 97.1 % of margin over the
-periods at which they are timed (ring, extracted ring and follower, CI check).
+The drawn ring spans 55.6 edges per fast sample at tt, 57.9 at slow_cold and 53.4 at
+fast_hot, against the specification's 32. Its shortest tap period at full scale + 5 %
+leaves the counters 3.8 %, 7.2 % and 6.7 % of margin over the periods at which they are
+timed (rows ring_span and counter_margin of the ring testbench, extracted ring and
+follower, clean-clone CI check of commit 22c426d).
 
 ### Level shifters
 
@@ -395,6 +397,13 @@ degree-4 polynomial in u that, added to r, lands on that line. mid is the middle
 swept r and 2^shift the next power of two above half its range, so u stays within 1.
 A sweep file must declare its mode and number of points and end with an end line, so a
 truncated file is refused.
+
+The coefficients hold near the temperature of the sweep that made them. Fit the part at
+the temperature where it runs and fit again when that moves. Every figure here fits at
+its own corner, and a fit made at one end of the temperature range misses the
+specification's 46 dB at the other end. No testbench here fits at one temperature and
+converts at another: that loss was found with a phase-domain model of the quantizer
+built on transistor DC sweeps of the extracted core, which is not part of the project.
 
 ## Real-number model
 
