@@ -158,4 +158,8 @@ ibias_pin_swing, step_periods, step_overshoot, step_on and twotone_full_tt, 13 r
 all. The clean-clone check of commit 22c426d took 4361 s from the clone to the end of
 `.ci/run` (its spec check 4127 s), but up to five
 band runs of ours shared the 8 cores with it, so how long a check takes on a machine of
-its own was not measured at this landing. The 30 minutes that CI aims at are not met.
+its own was not measured at this landing. The clean-clone check of commit 9dfe0c7, whose
+circuits are the same, ran with no other run of ours beside it and took 4158 s on 8 cores
+(its spec check 3908 s); it ended in SIGNOFF OPEN on nave_tally, with step_overshoot the
+only row that failed, and SIGNOFF PASS on fvf and ring. The 30 minutes that CI aims at
+are not met.
